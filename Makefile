@@ -1,0 +1,62 @@
+# DALIR -- low-IF BLE receiver front end on IHP SG13G2. make only dispatches; tclsh (flow/) does the work.
+# Variables (override on the command line):
+#   BLOCK   = qlna | lmv | tank | tia | cfilt | rx   (block to run)
+#   CORNERS = ci | signoff | tt,ss_hot,...           (corner set or names, flow/corners.tcl)
+#   MC      = 0 | n | ci | signoff                   (Monte Carlo samples, fixed seed)
+#   VIEW    = tr | beh | pex (comma list allowed)    (view under test)
+#   MODE    = ci | full                              (short CI form or full sign-off form of each bench)
+BLOCK   ?=
+CORNERS ?= ci
+MC      ?= 0
+VIEW    ?= tr
+MODE    ?= ci
+TCLSH   ?= tclsh
+DALIR   := $(TCLSH) flow/dalir.tcl
+# blocks that `make` (the main job) characterises, in both views
+MAIN_BLOCKS ?= qlna lmv tia tank cfilt
+
+.PHONY: all main help setup spec bench check test layout drc lvs pex clean
+
+all: main
+
+main: setup ## main job: characterise the chain at the typical corner in both views, print the spec table and the check
+	@for b in $(MAIN_BLOCKS); do \
+	  if ls blocks/$$b/$${b}_tb_*.spice >/dev/null 2>&1; then \
+	    $(DALIR) bench BLOCK=$$b CORNERS=tt VIEW=tr,beh MODE=$(MODE) || exit $$?; \
+	  else echo "main: block $$b has no bench yet"; fi; \
+	done
+	@$(DALIR) spec
+	@$(DALIR) check BLOCK="$(MAIN_BLOCKS)" VIEW=tr,beh CORNERS=tt
+
+help: ## list the targets
+	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/^([a-z]+):.*## /  make \1\t/' | expand -t 24
+
+setup: ## idempotent set-up of a fresh machine (tools, kit, build/.spiceinit)
+	@$(DALIR) setup
+
+spec: ## print the spec table: row, definition, limit, the brief's figure, reason
+	@$(DALIR) spec
+
+bench: setup ## run a block's benches: make bench BLOCK=b [CORNERS=ci] [MC=n] [VIEW=tr|beh|pex] [MODE=ci|full]
+	@$(DALIR) bench BLOCK=$(BLOCK) CORNERS=$(CORNERS) MC=$(MC) VIEW=$(VIEW) MODE=$(MODE)
+
+check: ## hold build/results.csv against the spec table [BLOCK=b,...] [VIEW=..] [CORNERS=..]; non-zero on FAIL or missing row
+	@$(DALIR) check $(if $(BLOCK),BLOCK="$(BLOCK)") VIEW=$(VIEW) CORNERS=$(CORNERS)
+
+test: setup ## the CI suite (flow tests, block benches in short form, planted faults); ends with "N passed, N failed"
+	@$(TCLSH) tests/run.tcl
+
+layout: ## Magic Tcl layout of BLOCK into build/layout/<b>/
+	@$(TCLSH) flow/layout.tcl layout $(BLOCK)
+
+drc: ## kit KLayout DRC (full deck, no density/fill on a block) of BLOCK; passes only at zero
+	@$(TCLSH) flow/layout.tcl drc $(BLOCK)
+
+lvs: ## kit KLayout LVS of BLOCK against its transistor view
+	@$(TCLSH) flow/layout.tcl lvs $(BLOCK)
+
+pex: ## Magic RC extraction of BLOCK into build/pex/<b>/<b>_pex.spice
+	@$(TCLSH) flow/layout.tcl pex $(BLOCK)
+
+clean: ## remove build/
+	rm -rf build

@@ -1,0 +1,59 @@
+#!/usr/bin/env tclsh
+# flow/dalir.tcl -- command line of the DALIR flow; the Makefile only dispatches here.
+#   tclsh flow/dalir.tcl spec
+#   tclsh flow/dalir.tcl bench BLOCK=b [CORNERS=ci] [MC=n] [VIEW=tr,beh] [MODE=ci|full] [BENCH=name] [BLOCKS_DIR=dir]
+#   tclsh flow/dalir.tcl check [BLOCK=b,...] [VIEW=tr] [CORNERS=ci] [RESULTS=file] [SPEC=file]
+#   tclsh flow/dalir.tcl setup
+# Exit codes: 0 ok, 1 check/bench failed, 2 bad input or environment.
+
+set here [file dirname [file normalize [info script]]]
+foreach f {common corners spec results bench check setup} { source [file join $here $f.tcl] }
+
+proc args_dict {argv defaults} {
+    set d $defaults
+    foreach a $argv {
+        if {![regexp {^([A-Z_]+)=(.*)$} $a -> k v]} { dalir::die "bad argument '$a' (use NAME=value)" }
+        if {![dict exists $defaults $k]} { dalir::die "unknown argument '$k' (known: [dict keys $defaults])" }
+        # make passes empty variables: keep the default
+        if {$v ne ""} { dict set d $k $v }
+    }
+    return $d
+}
+
+set cmd [lindex $argv 0]
+set rest [lrange $argv 1 end]
+switch -- $cmd {
+    spec {
+        if {[catch {spec::load; spec::print} err]} { dalir::die $err }
+    }
+    setup {
+        if {[catch {setup::run} err]} { dalir::die $err }
+    }
+    bench {
+        set a [args_dict $rest {BLOCK "" CORNERS ci MC 0 VIEW tr MODE ci BENCH "" BLOCKS_DIR ""}]
+        if {[dict get $a BLOCK] eq ""} { dalir::die "bench needs BLOCK=<b> (one of: $dalir::blocks)" }
+        set bdir [expr {[dict get $a BLOCKS_DIR] eq "" ? [dalir::path blocks] : [file normalize [dict get $a BLOCKS_DIR]]}]
+        if {[catch {
+            spec::load
+            set r [bench::run [dict create block [dict get $a BLOCK] corners [dict get $a CORNERS] \
+                                   mc [dict get $a MC] views [dict get $a VIEW] mode [dict get $a MODE] \
+                                   bench [dict get $a BENCH] blocksdir $bdir]]
+        } err]} { dalir::die $err }
+        lassign $r np nf ne
+        # a bench run itself fails only on run errors; limits are judged by `make check`
+        exit [expr {$ne > 0 ? 1 : 0}]
+    }
+    check {
+        set a [args_dict $rest [list BLOCK $dalir::blocks VIEW tr CORNERS ci RESULTS "" SPEC ""]]
+        set res [expr {[dict get $a RESULTS] eq "" ? [results::file] : [file normalize [dict get $a RESULTS]]}]
+        if {![file exists $res]} { dalir::die "no results file $res: run 'make bench' first" 1 }
+        if {[catch {
+            set n [check::run [dict create blocks [dict get $a BLOCK] views [dict get $a VIEW] \
+                                   corners [dict get $a CORNERS] results $res spec [dict get $a SPEC]]]
+        } err]} { dalir::die $err }
+        exit [expr {$n > 0 ? 1 : 0}]
+    }
+    default {
+        dalir::die "unknown command '$cmd' (spec, setup, bench, check)"
+    }
+}

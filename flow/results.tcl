@@ -1,0 +1,93 @@
+# flow/results.tcl -- build/results.csv: one row per measurement.
+# Columns: block,bench,metric,view,corner,value,unit,limit,brief,status
+# status: PASS / FAIL (a spec row applies), INFO (no spec row at that view/corner), ERROR (run failed).
+# Plain CSV without quoting: a comma inside a field is written as ';'.
+
+namespace eval results {
+    variable header {block bench metric view corner value unit limit brief status}
+}
+
+# DALIR_RESULTS overrides the file (the flow's own tests use a scratch file)
+proc results::file {} {
+    if {[info exists ::env(DALIR_RESULTS)] && $::env(DALIR_RESULTS) ne ""} { return [::file normalize $::env(DALIR_RESULTS)] }
+    return [dalir::build results.csv]
+}
+
+# Read a results file into a list of dicts; error (naming line) on malformed input
+proc results::read {{file ""}} {
+    variable header
+    if {$file eq ""} { set file [results::file] }
+    if {![::file exists $file]} { return {} }
+    set lines [split [string trimright [dalir::read_file $file] "\n"] "\n"]
+    if {![llength $lines] || [lindex $lines 0] ne [join $header ,]} {
+        error "$file: malformed results file: first line must be '[join $header ,]'"
+    }
+    set out {}
+    set n 1
+    foreach line [lrange $lines 1 end] {
+        incr n
+        if {[string trim $line] eq ""} continue
+        set f [split $line ,]
+        if {[llength $f] != [llength $header]} {
+            error "$file:$n: malformed row ([llength $f] fields, want [llength $header]): $line"
+        }
+        set row [dict create]
+        foreach k $header v $f { dict set row $k $v }
+        if {[dict get $row status] ni {PASS FAIL INFO ERROR}} {
+            error "$file:$n: bad status '[dict get $row status]'"
+        }
+        if {[dict get $row block] eq "" || [dict get $row metric] eq "" || [dict get $row corner] eq ""} {
+            error "$file:$n: empty block, metric or corner"
+        }
+        lappend out $row
+    }
+    return $out
+}
+
+proc results::clean {v} { return [string map {, ; \n " "} $v] }
+
+proc results::write {rows {file ""}} {
+    variable header
+    if {$file eq ""} { set file [results::file] }
+    set out [join $header ,]\n
+    foreach r $rows {
+        set f {}
+        foreach k $header { lappend f [results::clean [dict get $r $k]] }
+        append out [join $f ,]\n
+    }
+    set tmp $file.tmp[pid]
+    dalir::write_file $tmp $out
+    ::file rename -force $tmp $file
+}
+
+# Replace every row whose key (block,bench,view,corner) is in `drop_keys`, append `new`.
+# Guarded by a lock file so parallel `make bench` runs do not lose rows.
+proc results::merge {new drop_keys {file ""}} {
+    if {$file eq ""} { set file [results::file] }
+    ::file mkdir [::file dirname $file]
+    set lock $file.lock
+    set t0 [clock seconds]
+    while {![results::take_lock $lock]} {
+        if {[clock seconds] - $t0 > 120} { error "cannot lock $file (remove $lock if stale)" }
+        after 200
+    }
+    try {
+        set old [results::read $file]
+        set keep {}
+        foreach r $old {
+            set k [list [dict get $r block] [dict get $r bench] [dict get $r view] [dict get $r corner]]
+            if {$k ni $drop_keys} { lappend keep $r }
+        }
+        results::write [concat $keep $new] $file
+    } finally {
+        ::file delete -force $lock
+    }
+}
+
+# Exclusive creation of the lock file is atomic; the lock holds our pid
+proc results::take_lock {lock} {
+    if {[catch {open $lock {WRONLY CREAT EXCL}} fh]} { return 0 }
+    puts $fh [pid]
+    close $fh
+    return 1
+}

@@ -1,0 +1,258 @@
+# spec/spec.tcl -- the DALIR specification table, the only place a limit is written.
+#
+# One `row` per specified figure. Fields:
+#   block    qlna | lmv | tank | tia | cfilt | rx          (rx = the whole chain)
+#   bench    bench name: blocks/<block>/<block>_tb_<bench>.spice produces the metric
+#   metric   name the bench prints on a "MEAS <metric> <value>" line
+#   unit     unit of the value
+#   views    views the limit applies to (tr = transistor, beh = behavioural, pex = extracted)
+#   corners  where it must hold: "all" = every corner measured and every corner of the checked set,
+#            "mc" = the Monte Carlo aggregate row (corner "mc"), or an explicit list of corner names
+#   limit    {>= x} | {<= x} | {range lo hi}
+#   brief    the brief's own figure, printed beside our limit ("-" for a row the project added)
+#   origin   brief | added (added by the project, milestone 1)
+#   def      exactly what is measured, how, and with what tolerance
+#   reason   engineering reason for the limit (from spec/hand.tcl, see spec/hand_analysis.md)
+#
+# Milestone 1 (issue 2) fixed these limits. tests/cases/spec_limits_m1.txt holds a copy that a
+# test compares against: a limit that differs from it fails `make test`. Never change a limit to pass.
+
+# ---------------------------------------------------------------- the brief's rows (chain, rx) ---
+row rx_supply {
+    block rx bench dc metric vdd_v unit V views {tr pex beh} corners all
+    limit {range 1.14 1.26} brief "1.2 V" origin brief
+    def {Supply at the chain's VDD pin as simulated (nominal 1.20 V, corners 1.14/1.26 V = +-5 %); every other row holds over this range.}
+    reason {Brief: 1.2 V. The +-5 % is the supply corner span of flow/corners.tcl; all rows are held across it.}
+}
+row rx_current {
+    block rx bench dc metric idd_ma unit mA views {tr pex} corners all
+    limit {<= 0.75} brief "<= 0.75 mA" origin brief
+    def {Total DC current drawn from VDD by the enabled chain (QLNA+LMV+TIA stack, complex filter, bias mirrors), reference current excluded, at each corner.}
+    reason {Confirmed: the stacked current-reuse budget of hand.tcl needs 0.55 mA nominal; 0.75 mA leaves room for the fast/hot corner.}
+}
+row rx_gain {
+    block rx bench gain metric gain_db unit dB views {tr pex} corners all
+    limit {>= 50} brief ">= 50 dB" origin brief
+    def {Differential IF amplitude at the filter output (I path) at the wanted tone f_LO + 2 MHz, over the RF amplitude at the 50 ohm input port (= LNA pin voltage where matched; the bench's matching fixture is stated), -80 dBm tone.}
+    reason {Confirmed: 0 dBV ADC full scale, -89 dBV maximum wanted, 4-bit ADC needs > 50 dB before the ADC's own gain (hand.tcl).}
+}
+row rx_nf {
+    block rx bench nf metric nf_db unit dB views {tr pex} corners all
+    limit {<= 20} brief "<= 20 dB" origin brief
+    def {SSB noise figure at the wanted IF (2 MHz, 1 MHz band) from the 50 ohm source, by transient noise (trnoise on every noise contributor per the validated method in spec/hand_analysis.md), tolerance +-0.5 dB method spread.}
+    reason {Confirmed: -80 dBm sensitivity - 2 dB SAW IL + 114 dBm (kTB, 1 MHz) - 12 dB SNR = 20 dB.}
+}
+row rx_iip3 {
+    block rx bench iip3 metric iip3_dbm unit dBm views {tr pex} corners all
+    limit {>= -31} brief ">= -31 dBm" origin brief
+    def {Two -50 dBm tones at f_w+3 MHz and f_w+6 MHz (f_w = f_LO+2 MHz, the wanted channel), so 2*f1-f2 falls on the wanted IF; IIP3 = P_in + (P_fund - P_IM3)/2 at the filter output, tones referred to the 50 ohm input.}
+    reason {Confirmed: IIP3 = (3*(-50) - (-94) - 6)/2 = -31 dBm from the BLE intermodulation test.}
+}
+row rx_irr_2400 {
+    block rx bench irr metric irr_2400_db:min unit dB views {tr pex} corners mc
+    limit {>= 21} brief ">= 21 dB (MC 30)" origin brief
+    def {Image rejection with the LO tuned for the 2400 MHz channel: IF power of the wanted tone over IF power of an equal tone at the image (f_LO - 2 MHz); minimum over a fixed-seed Monte Carlo (mismatch, 30 runs sign-off, short N in CI).}
+    reason {Confirmed: BLE image-channel interferer C/I = -9 dB plus 12 dB SNR = 21 dB (hand.tcl).}
+}
+row rx_irr_2483 {
+    block rx bench irr metric irr_2483_db:min unit dB views {tr pex} corners mc
+    limit {>= 21} brief ">= 21 dB (MC 30)" origin brief
+    def {As rx_irr_2400 with the LO tuned for the 2483.5 MHz band edge.}
+    reason {Confirmed, as rx_irr_2400.}
+}
+row rx_wake_lo {
+    block rx bench wakeup metric lo_settle_us unit us views {tr pex} corners {tt ss_hot ff_cold}
+    limit {<= 20} brief "<= 20 us" origin brief
+    def {Transient from the EN rising edge: time after which the differential LO amplitude (cycle envelope) stays within 1 dB of its final value.}
+    reason {Confirmed: duty cycling; start-up estimate of hand.tcl is a few us, so 20 us holds with margin.}
+}
+row rx_wake_if {
+    block rx bench wakeup metric if_settle_us unit us views {tr pex} corners {tt ss_hot ff_cold}
+    limit {<= 20} brief "<= 20 us" origin brief
+    def {Transient from the EN rising edge with a wanted RF tone present: time after which the IF output amplitude at 2 MHz (one-IF-period envelope) stays within 1 dB of its steady state.}
+    reason {Confirmed: the filter's own settling (2nd order, 1 MHz bandwidth, ~1 us) adds little to the LO start-up.}
+}
+row rx_s11 {
+    block rx bench s11 metric s11_max_db unit dB views {tr pex} corners all
+    limit {<= -10} brief "-" origin added
+    def {Worst |S11| over 2400-2483.5 MHz at the RF pin, 50 ohm reference, with the bench's stated external matching fixture.}
+    reason {Added: a SAW filter (IL 2 dB in the link budget) needs a matched load; -10 dB loses < 0.5 dB.}
+}
+
+# ---------------------------------------------------------------- filter (cfilt) ---
+row cfilt_fc {
+    block cfilt bench ac metric fc_mhz unit MHz views {tr beh pex} corners all
+    limit {range 1.8 2.2} brief "2 MHz" origin brief
+    def {Centre of the complex band-pass: the frequency midway between the two -3 dB points of the positive-frequency response (I,Q driven in quadrature), with the trim code the bench finds for the corner.}
+    reason {Brief 2 MHz; +-10 % keeps the 1 MHz channel inside the passband with the +-0.5 MHz BLE modulation (hand.tcl).}
+}
+row cfilt_bw {
+    block cfilt bench ac metric bw_mhz unit MHz views {tr beh pex} corners all
+    limit {range 0.8 1.3} brief "1 MHz" origin brief
+    def {-3 dB bandwidth of the positive-frequency response (upper minus lower -3 dB point).}
+    reason {Brief 1 MHz; the link budget asks slightly more than the channel (1.2 MHz) for flatness; 0.8 MHz is the least that passes the GFSK channel.}
+}
+row cfilt_irr {
+    block cfilt bench ac metric irr_db unit dB views {tr beh pex} corners all
+    limit {>= 25} brief "-" origin added
+    def {Filter's own image rejection: gain at +fc over gain at -fc (quadrature drive of opposite sense).}
+    reason {Added: leaves 21 dB chain IRR with the QLNA I/Q error budget (hand.tcl combines both).}
+}
+row cfilt_gain {
+    block cfilt bench ac metric gain_db unit dB views {tr beh pex} corners all
+    limit {>= 22} brief "-" origin added
+    def {Differential voltage gain at fc from input to output (I path).}
+    reason {Added: block gain budget of hand.tcl (chain 50 dB).}
+}
+row cfilt_rej3 {
+    block cfilt bench ac metric rej_3mhz_db unit dB views {tr beh pex} corners all
+    limit {>= 15} brief "-" origin added
+    def {Rejection of a blocker 3 MHz above the wanted channel (complex frequency fc+3 MHz) relative to fc, the worse of +-3 MHz.}
+    reason {Added: BLE blocker mask, -50 dBm interferers at 3 MHz (hand.tcl).}
+}
+row cfilt_rej6 {
+    block cfilt bench ac metric rej_6mhz_db unit dB views {tr beh pex} corners all
+    limit {>= 25} brief "-" origin added
+    def {Rejection of a blocker 6 MHz from the wanted channel, the worse of +-6 MHz.}
+    reason {Added: BLE blocker mask (hand.tcl).}
+}
+row cfilt_current {
+    block cfilt bench ac metric idd_ma unit mA views {tr pex} corners all
+    limit {<= 0.2} brief "-" origin added
+    def {DC supply current of the filter (I and Q), enabled.}
+    reason {Added: current budget of hand.tcl.}
+}
+row cfilt_stable {
+    block cfilt bench cmkick metric cm_decay unit ratio views {tr beh pex} corners all
+    limit {<= 0.1} brief "-" origin added
+    def {Common-mode kick (step on both outputs) in transient: residual common-mode deviation 5 us after the kick over its initial size. A latch reads ~1.}
+    reason {Added: the MNEG pair must keep the common-mode loop gain below one (paper); a latch must fail here.}
+}
+row cfilt_irr_mc {
+    block cfilt bench ac metric irr_db:min unit dB views {tr} corners mc
+    limit {>= 25} brief "-" origin added
+    def {Minimum of cfilt_irr over the fixed-seed mismatch Monte Carlo.}
+    reason {Added: matching of I/Q gm cells.}
+}
+
+# ---------------------------------------------------------------- quadrature LNA (qlna) ---
+row qlna_amp_err {
+    block qlna bench iq metric amp_err_db unit dB views {tr beh pex} corners all
+    limit {<= 0.6} brief "-" origin added
+    def {Worst |20 log10(|I_I|/|I_Q|)| of the two output currents over 2400-2483.5 MHz (trim code found by the bench where the block has one).}
+    reason {Added: 0.6 dB and 3 deg give 27 dB image rejection from the quadrature alone, 6 dB above the 21 dB chain limit (hand.tcl).}
+}
+row qlna_phase_err {
+    block qlna bench iq metric phase_err_deg unit deg views {tr beh pex} corners all
+    limit {<= 3} brief "-" origin added
+    def {Worst |phase(I_I) - phase(I_Q) - 90 deg| over 2400-2483.5 MHz.}
+    reason {Added, as qlna_amp_err.}
+}
+row qlna_amp_err_mc {
+    block qlna bench iq metric amp_err_db:max unit dB views {tr} corners mc
+    limit {<= 0.6} brief "-" origin added
+    def {Maximum of qlna_amp_err over the fixed-seed mismatch Monte Carlo.}
+    reason {Added, as qlna_amp_err.}
+}
+row qlna_gm {
+    block qlna bench iq metric gm_ms unit mS views {tr beh pex} corners all
+    limit {>= 5} brief "-" origin added
+    def {Short-circuit output current amplitude of the I path at 2440 MHz over the RF amplitude at the 50 ohm input port (= pin voltage where the input is matched), with the bench's matching fixture.}
+    reason {Added: gain budget of hand.tcl.}
+}
+row qlna_s11 {
+    block qlna bench iq metric s11_max_db unit dB views {tr beh pex} corners all
+    limit {<= -10} brief "-" origin added
+    def {Worst |S11| over 2400-2483.5 MHz with the bench's stated matching fixture.}
+    reason {Added, as rx_s11.}
+}
+row qlna_nf {
+    block qlna bench iq metric nf_db unit dB views {tr pex} corners all
+    limit {<= 10} brief "-" origin added
+    def {Noise figure of the QLNA (small-signal .noise, output current noise of the I path into a short, 50 ohm source) at 2440 MHz.}
+    reason {Added: Friis budget of hand.tcl.}
+}
+row qlna_iip3 {
+    block qlna bench iip3 metric iip3_dbm unit dBm views {tr beh pex} corners all
+    limit {>= -20} brief "-" origin added
+    def {Two-tone IIP3 of the I output current (tones 2440 and 2441 MHz, -50 dBm), from the 50 ohm port.}
+    reason {Added: IIP3 cascade of hand.tcl.}
+}
+
+# ---------------------------------------------------------------- LMV cell (lmv) ---
+row lmv_fosc {
+    block lmv bench osc metric fosc_mhz unit MHz views {tr beh pex} corners all
+    limit {range 2300 2600} brief "-" origin added
+    def {Free-running LO frequency at mid code and mid tuning voltage, from zero crossings of the differential tank voltage after start-up.}
+    reason {Added: mid-band within the tank's coverage; coverage itself is held by the tank rows.}
+}
+row lmv_amp {
+    block lmv bench osc metric lo_amp_v unit V views {tr beh pex} corners all
+    limit {>= 0.4} brief "-" origin added
+    def {Differential peak LO amplitude at the tank after start-up.}
+    reason {Added: enough swing to switch the cross-coupled pairs as mixer (hand.tcl).}
+}
+row lmv_startup {
+    block lmv bench osc metric startup_us unit us views {tr beh pex} corners all
+    limit {<= 10} brief "-" origin added
+    def {Time from EN rising edge until the LO amplitude stays within 1 dB of its final value.}
+    reason {Added: half of the 20 us chain wake-up budget.}
+}
+row lmv_cg {
+    block lmv bench osc metric conv_gain_db unit dB views {tr beh pex} corners all
+    limit {>= -5} brief "-" origin added
+    def {Conversion gain from the injected RF current (I path) to the differential IF current into a low-impedance load at 2 MHz IF (ideal commutator: 2/pi = -3.9 dB).}
+    reason {Added: ideal commutation gives -3.9 dB; 2 dB for slow switching.}
+}
+row lmv_current {
+    block lmv bench osc metric idd_ma unit mA views {tr pex} corners all
+    limit {<= 0.6} brief "-" origin added
+    def {DC current through the LMV cell (shared with the QLNA in the stack).}
+    reason {Added: current budget of hand.tcl.}
+}
+
+# ---------------------------------------------------------------- tank ---
+row tank_fmin {
+    block tank bench tune metric fmin_mhz unit MHz views {tr beh} corners all
+    limit {<= 2400} brief "covers 2400-2483.5 MHz" origin brief
+    def {Lowest oscillation frequency reached over bank codes and tuning voltage (0..VDD), tank with the LMV-equivalent negative resistance.}
+    reason {Brief use case 4: the band must be covered at every corner.}
+}
+row tank_fmax {
+    block tank bench tune metric fmax_mhz unit MHz views {tr beh} corners all
+    limit {>= 2483.5} brief "covers 2400-2483.5 MHz" origin brief
+    def {Highest oscillation frequency reached over codes and tuning voltage.}
+    reason {Brief use case 4.}
+}
+row tank_overlap {
+    block tank bench tune metric overlap_min_mhz unit MHz views {tr beh} corners all
+    limit {>= 0} brief "-" origin added
+    def {Smallest overlap between the tuning ranges of adjacent bank codes (negative = a gap).}
+    reason {Added: no frequency hole between codes.}
+}
+row tank_q {
+    block tank bench tune metric q_tank unit - views {tr beh} corners all
+    limit {>= 6} brief "-" origin added
+    def {Loaded tank Q at 2440 MHz including inductor model, varactor and switched MIM bank.}
+    reason {Added: start-up margin of the LMV cell at the worst corner (hand.tcl).}
+}
+
+# ---------------------------------------------------------------- TIA ---
+row tia_zin {
+    block tia bench z metric zin_diff_ohm unit ohm views {tr beh pex} corners all
+    limit {<= 1000} brief "-" origin added
+    def {Differential input impedance magnitude at 2 MHz (2/(gm+sCgs)).}
+    reason {Added: current-mode IF interface; low against the LMV output impedance (hand.tcl).}
+}
+row tia_zcm {
+    block tia bench z metric zcm_phase_deg unit deg views {tr beh pex} corners all
+    limit {>= 30} brief "-" origin added
+    def {Phase of the common-mode input impedance at 2440 MHz: inductive (> 0) shows the Rx active inductor.}
+    reason {Added: the paper's point of Rx; inductive at the LO resonates the common-mode capacitance.}
+}
+row tia_gain {
+    block tia bench z metric zt_kohm unit kohm views {tr beh pex} corners all
+    limit {>= 10} brief "-" origin added
+    def {Transimpedance at 2 MHz: differential output voltage over differential input current.}
+    reason {Added: 2 kohm mixer/TIA gain of the link-budget paper's Table III.}
+}
