@@ -1,0 +1,250 @@
+#!/usr/bin/env tclsh
+# flow/layout.tcl -- DALIR layout flow: layout | drc | lvs | pex for one block.
+#
+#   tclsh flow/layout.tcl <step> <block> ?--variant tests/cases/<case>?
+#     layout  run blocks/<b>/layout/<b>.tcl in Magic (kit magicrc, kit device generators, our own
+#             placement/routing from flow/layout/lib.tcl) -> build/layout/<b>/<b>.gds
+#     drc     the kit's KLayout deck run_drc.py (full deck, --no_density: a block is not a finished tile,
+#             so density and fill are excluded), count per rule from the result database, exit 1 if any
+#     lvs     the kit's KLayout run_lvs.py against the transistor view blocks/<b>/<b>.spice converted to a
+#             flat CDL-like netlist (kit names, W L per device) -> build/layout/<b>/lvs_summary.txt, exit 1
+#             on any mismatch
+#     pex     Magic RC extraction (resistance + coupling C) -> build/pex/<b>/<b>_pex.spice with
+#             .subckt <b>_pex and the SAME pins in the same order as the transistor view
+#   --variant <dir>  apply a planted fault: <dir>/edit.tcl (Magic, after the generator); results go to
+#             build/layout/<b>__<case>/ so the clean layout is untouched.
+# A block without blocks/<b>/layout/<b>.tcl may live in flow/layout/selftest/ (self-test cell lfdiff).
+# Exit status: 0 pass, 1 check failed, 2 tool/usage error.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set pdk  [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set kit  $pdk/ihp-sg13g2
+set magicrc $kit/libs.tech/magic/ihp-sg13g2.magicrc
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+source $root/flow/layout/netlist.tcl
+
+proc usage {} { puts stderr "usage: tclsh flow/layout.tcl layout|drc|lvs|pex <block> ?--variant tests/cases/<case>?"; exit 2 }
+proc die {msg {code 2}} { puts stderr "layout.tcl: $msg"; exit $code }
+proc now {} { clock milliseconds }
+proc secs {t0} { format %.1f [expr {([clock milliseconds]-$t0)/1000.0}] }
+
+if {[llength $argv] < 2} usage
+lassign $argv step b
+set variant ""
+for {set i 2} {$i < [llength $argv]} {incr i} {
+    set a [lindex $argv $i]
+    if {$a eq "--variant"} { set variant [lindex $argv [incr i]]
+    } elseif {[string match --variant=* $a]} { set variant [string range $a 10 end]
+    } else usage
+}
+
+# ---------------------------------------------------------------- block files
+proc block_files {b} {
+    global root
+    set nl $root/blocks/$b/$b.spice
+    set gen $root/blocks/$b/layout/$b.tcl
+    if {![file exists $gen]} {
+        set gen $root/flow/layout/selftest/$b.tcl
+        set nl  $root/flow/layout/selftest/$b.spice
+    }
+    if {![file exists $gen]} { die "no layout generator blocks/$b/layout/$b.tcl" }
+    if {![file exists $nl]}  { die "no transistor view $nl" }
+    return [list $nl $gen]
+}
+lassign [block_files $b] netlist gen
+set out $root/build/layout/$b
+set vedit ""
+if {$variant ne ""} {
+    set vdir [file normalize [expr {[file pathtype $variant] eq "relative" ? "$root/$variant" : $variant}]]
+    if {![file isdirectory $vdir]} { die "variant folder $variant not found" }
+    set vedit $vdir/edit.tcl
+    if {![file exists $vedit]} { die "variant $variant has no edit.tcl" }
+    set out $root/build/layout/${b}__[file tail $vdir]
+}
+file mkdir $out/mag
+
+# run a command, log to file, return output (never throws on non-zero exit)
+proc run {logfile args} {
+    set rc [catch {exec {*}$args >& $logfile} err]
+    set fh [open $logfile]; set txt [read $fh]; close $fh
+    return [list $rc $txt]
+}
+
+# ---------------------------------------------------------------- layout
+proc do_layout {} {
+    global root b netlist gen out vedit magicrc env
+    set t0 [now]
+    set env(DALIR_ROOT) $root; set env(DALIR_BLOCK) $b; set env(DALIR_NETLIST) $netlist
+    set env(DALIR_GEN) $gen; set env(DALIR_OUT) $out; set env(DALIR_VARIANT) $vedit
+    foreach f [glob -nocomplain $out/mag/*.mag $out/$b.gds] { file delete $f }
+    lassign [run $out/layout.log magic -dnull -noconsole -rcfile $magicrc $root/flow/layout/run_magic.tcl </dev/null] rc txt
+    foreach ln [split $txt \n] {
+        if {[regexp {^LAYOUT-(INFO|WARNING|ERROR)} $ln] && ![string match "*magic_drc *" $ln]} { puts $ln }
+    }
+    if {![regexp {LAYOUT-OK} $txt] || ![file exists $out/$b.gds]} {
+        puts "LAYOUT FAIL $b: see $out/layout.log"; exit 2
+    }
+    if {[regexp {bbox_internal (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $txt -> x1 y1 x2 y2]} {
+        set w [expr {($x2-$x1)*0.005}]; set h [expr {($y2-$y1)*0.005}]
+        puts [format "LAYOUT %s: %.1f um x %.1f um = %.4f mm^2" $b $w $h [expr {$w*$h*1e-6}]]
+    }
+    puts "LAYOUT OK $b -> $out/$b.gds ([secs $t0] s)"
+}
+
+proc need_gds {} {
+    global out b vedit
+    if {$vedit ne "" || ![file exists $out/$b.gds]} { do_layout }
+}
+
+# ---------------------------------------------------------------- drc
+proc do_drc {} {
+    global kit python out b
+    need_gds
+    set t0 [now]
+    set rd $out/drc
+    file delete -force $rd; file mkdir $rd
+    set ncpu [expr {[info exists ::env(DALIR_DRC_MP)] ? $::env(DALIR_DRC_MP) : 2}]
+    lassign [run $out/drc.log $python $kit/libs.tech/klayout/tech/drc/run_drc.py --path=$out/$b.gds \
+        --topcell=$b --run_dir=$rd --mp=$ncpu --no_density] rc txt
+    set dbs [glob -nocomplain $rd/*.lyrdb $rd/*/*.lyrdb]
+    if {![llength $dbs]} { puts "DRC ERROR $b: no result database (see $out/drc.log)"; exit 2 }
+    # count items per category over all result databases (the deck may split into parts)
+    set counts {}
+    foreach db $dbs {
+        set fh [open $db]; set x [read $fh]; close $fh
+        foreach {- cat} [regexp -all -inline {<item>\s*(?:<tags>[^<]*</tags>\s*)?<category>'?([^<']+)'?</category>} $x] {
+            dict incr counts $cat
+        }
+    }
+    set total 0
+    set fh [open $out/drc_summary.txt w]
+    dict for {k v} $counts { incr total $v; puts "DRC $b rule $k: $v"; puts $fh "$k $v" }
+    puts $fh "total $total"; close $fh
+    puts "DRC $b: $total violations ([secs $t0] s, deck log $out/drc.log)"
+    if {$total > 0} { puts "DRC FAIL $b"; exit 1 }
+    puts "DRC PASS $b"
+}
+
+# ---------------------------------------------------------------- lvs
+proc write_lvs_netlist {fname} {
+    global netlist b out
+    set blk [nl::read_block $netlist $b]
+    dict set blk name $b
+    # dummies placed by the generator are real devices (all terminals on the row body): add them
+    if {[file exists $out/mag/dummies.txt]} {
+        set fh [open $out/mag/dummies.txt]
+        foreach ln [split [read $fh] \n] {
+            if {[string trim $ln] eq ""} continue
+            lassign $ln name model nodes p
+            dict lappend blk devs [list $name $model $nodes $p]
+        }
+        close $fh
+    }
+    nl::write_cdl $blk $fname
+    return $blk
+}
+proc do_lvs {} {
+    global kit python out b
+    need_gds
+    set t0 [now]
+    set rd $out/lvs
+    file delete -force $rd; file mkdir $rd
+    set blk [write_lvs_netlist $out/${b}_lvs.cdl]
+    lassign [run $out/lvs.log $python $kit/libs.tech/klayout/tech/lvs/run_lvs.py --layout=$out/$b.gds \
+        --netlist=$out/${b}_lvs.cdl --run_dir=$rd --topcell=$b --run_mode=flat] rc txt
+    set match [expr {[regexp -nocase {netlists match|congratulations} $txt] && ![regexp -nocase {don't match|do not match|mismatch} $txt]}]
+    # details from the LVS database
+    set ndev [llength [dict get $blk devs]]
+    set lines [list "LVS $b [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M UTC}]" \
+        "schematic: $out/${b}_lvs.cdl ($ndev devices incl. dummies, pins [dict get $blk pins])" \
+        "layout:    $out/$b.gds" ]
+    set ext [glob -nocomplain $rd/*.cir]
+    if {[llength $ext]} {
+        set fh [open [lindex $ext 0]]; set x [read $fh]; close $fh
+        set nm [regexp -all -line {^M} $x]; set nr [regexp -all -line {^R} $x]; set nc [regexp -all -line {^C} $x]
+        lappend lines "extracted: $nm MOS, $nr R, $nc C lines ([file tail [lindex $ext 0]])"
+    }
+    foreach ln [split $txt \n] {
+        if {[regexp -nocase {match|mismatch|error|warning.*(net|pin|device|param)} $ln] && [string length $ln] < 300} {
+            lappend lines "log: [string trim $ln]"
+        }
+    }
+    lappend lines "result: [expr {$match ? "MATCH" : "MISMATCH"}] ([secs $t0] s)"
+    set fh [open $out/lvs_summary.txt w]; puts $fh [join $lines \n]; close $fh
+    puts [join $lines \n]
+    if {!$match} { puts "LVS FAIL $b (see $out/lvs.log, $out/lvs_summary.txt)"; exit 1 }
+    puts "LVS PASS $b"
+}
+
+# ---------------------------------------------------------------- pex
+proc do_pex {} {
+    global root b out magicrc netlist
+    need_gds
+    set t0 [now]
+    set pd $root/build/pex/$b
+    file mkdir $pd
+    set blk [nl::read_block $netlist $b]
+    set pins [dict get $blk pins]
+    set sc $out/mag/pex.tcl
+    set fh [open $sc w]
+    puts $fh "cd $out/mag
+load $b
+select top cell
+extract do resistance
+extract do capacitance
+extract do coupling
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist on
+ext2spice subcircuit top on
+ext2spice -o $pd/${b}_raw.spice
+quit -noprompt"
+    close $fh
+    lassign [run $out/pex.log magic -dnull -noconsole -rcfile $magicrc $sc </dev/null] rc txt
+    if {![file exists $pd/${b}_raw.spice]} { puts "PEX ERROR $b: no extracted netlist (see $out/pex.log)"; exit 2 }
+    set fh [open $pd/${b}_raw.spice]; set x [read $fh]; close $fh
+    # wrapper: .subckt <b>_pex with the transistor view's pins in order
+    if {![regexp -line {^\.subckt\s+\S+\s+(.*)$} $x -> xpins]} { puts "PEX ERROR: no .subckt in extraction"; exit 2 }
+    set xp [regexp -all -inline {\S+} $xpins]
+    set missing {}
+    foreach p $pins { if {[lsearch -exact $xp $p] < 0} { lappend missing $p } }
+    if {[llength $missing]} { puts "PEX ERROR $b: extracted netlist lacks pins $missing"; exit 1 }
+    set extra {}
+    foreach p $xp { if {[lsearch -exact $pins $p] < 0} { lappend extra $p } }
+    set body {}
+    set insub 0
+    foreach ln [split $x \n] {
+        if {[regexp {^\.subckt} $ln]} { set insub 1; continue }
+        if {[regexp {^\.ends} $ln]} { set insub 0; continue }
+        if {$insub} { lappend body $ln }
+    }
+    set nR [llength [lsearch -all -regexp $body {^R}]]
+    set nC [llength [lsearch -all -regexp $body {^C}]]
+    set nX [llength [lsearch -all -regexp $body {^[XM]}]]
+    set fh [open $pd/${b}_pex.spice w]
+    puts $fh "* ${b}_pex -- Magic RC extraction of build/layout/$b/$b.gds (generated by flow/layout.tcl pex, do not edit)"
+    puts $fh "* pins as the transistor view: $pins"
+    puts $fh "* $nX devices, $nR resistors, $nC capacitors (coupling included); kit model names"
+    puts $fh ".subckt ${b}_pex [join $pins]"
+    foreach p $extra { puts $fh "* extracted port $p is internal here" }
+    puts $fh [join $body \n]
+    puts $fh ".ends ${b}_pex"
+    close $fh
+    puts "PEX $b: $nX devices, $nR R, $nC C -> $pd/${b}_pex.spice ([secs $t0] s)"
+}
+
+switch $step {
+    layout { do_layout }
+    drc    { do_drc }
+    lvs    { do_lvs }
+    pex    { do_pex }
+    all    { do_layout; do_drc; do_lvs; do_pex }
+    default usage
+}
+exit 0
