@@ -15,7 +15,7 @@ DALIR   := $(TCLSH) flow/dalir.tcl
 # blocks that `make` (the main job) characterises, in both views
 MAIN_BLOCKS ?= qlna lmv tia tank cfilt
 
-.PHONY: all main help setup spec bench check test layout drc lvs pex clean
+.PHONY: all main help setup spec bench check agree test layout drc lvs pex clean
 
 all: main
 
@@ -25,6 +25,7 @@ main: setup ## main job: characterise the chain at the typical corner in both vi
 	    $(DALIR) bench BLOCK=$$b CORNERS=tt VIEW=tr,beh MODE=$(MODE) || exit $$?; \
 	  else echo "main: block $$b has no bench yet"; fi; \
 	done
+	@$(DALIR) agree BLOCK="$(MAIN_BLOCKS)"
 	@$(DALIR) spec
 	@$(DALIR) check BLOCK="$(MAIN_BLOCKS)" VIEW=tr,beh CORNERS=tt
 
@@ -42,6 +43,9 @@ bench: setup ## run a block's benches: make bench BLOCK=b [CORNERS=ci] [MC=n] [V
 
 check: ## hold build/results.csv against the spec table [BLOCK=b,...] [VIEW=..] [CORNERS=..]; non-zero on FAIL or missing row
 	@$(DALIR) check $(if $(BLOCK),BLOCK="$(BLOCK)") VIEW=$(VIEW) CORNERS=$(CORNERS)
+
+agree: ## view agreement (use case 3): gap rows beh vs tr from build/results.csv [BLOCK=b,...]
+	@$(DALIR) agree $(if $(BLOCK),BLOCK="$(BLOCK)")
 
 test: setup ## the CI suite (flow tests, block benches in short form, planted faults); ends with "N passed, N failed"
 	@$(TCLSH) tests/run.tcl

@@ -182,7 +182,14 @@ proc bench::run {opts} {
     set blocksdir [dict get $opts blocksdir]
     set mode [dict get $opts mode]
     if {$mode ni {ci full}} { error "unknown MODE '$mode' (ci or full)" }
-    if {$blocksdir eq [dalir::path blocks]} { dalir::check_block $block }
+    # runs of the project's blocks go to build/runs/; runs of test blocks and planted variants elsewhere,
+    # so they never overwrite the logs of a real run
+    if {$blocksdir eq [dalir::path blocks]} {
+        dalir::check_block $block
+        set runroot [dalir::build runs]
+    } else {
+        set runroot [dalir::build runs_ext [file tail $blocksdir]]
+    }
     if {![file isdirectory [file join $blocksdir $block]]} { error "block folder not found: [file join $blocksdir $block]" }
     set views [dalir::words [dict get $opts views]]
     dalir::check_views $views
@@ -216,7 +223,7 @@ proc bench::run {opts} {
             }
             foreach c $clist {
                 set cname [dict get $c name]
-                set dir [dalir::build runs $block $bname $view $cname]
+                set dir [file join $runroot $block $bname $view $cname]
                 file delete -force $dir
                 file mkdir $dir
                 dalir::write_file $dir/deck.spice [bench::deck $template $c $view $block $blocksdir $mode]
@@ -270,8 +277,8 @@ proc bench::run {opts} {
             PASS { incr npass }
             FAIL {
                 incr nfail
-                set log [dalir::build runs $block [dict get $r bench] [dict get $r view] [dict get $r corner] ngspice.log]
-                if {[dict get $r corner] eq "mc"} { set log "[dalir::build runs $block [dict get $r bench] [dict get $r view]]/mc*/ngspice.log" }
+                set log [file join $runroot $block [dict get $r bench] [dict get $r view] [dict get $r corner] ngspice.log]
+                if {[dict get $r corner] eq "mc"} { set log "[file join $runroot $block [dict get $r bench] [dict get $r view]]/mc*/ngspice.log" }
                 puts "FAIL $block [dict get $r bench] [dict get $r view] [dict get $r corner]: [dict get $r metric] = [dict get $r value] [dict get $r unit], limit [dict get $r limit]  (log: $log)"
             }
             INFO { incr ninfo }

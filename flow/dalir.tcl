@@ -3,11 +3,12 @@
 #   tclsh flow/dalir.tcl spec
 #   tclsh flow/dalir.tcl bench BLOCK=b [CORNERS=ci] [MC=n] [VIEW=tr,beh] [MODE=ci|full] [BENCH=name] [BLOCKS_DIR=dir]
 #   tclsh flow/dalir.tcl check [BLOCK=b,...] [VIEW=tr] [CORNERS=ci] [RESULTS=file] [SPEC=file]
+#   tclsh flow/dalir.tcl agree [BLOCK=b,...]   (view agreement rows from build/results.csv)
 #   tclsh flow/dalir.tcl setup
 # Exit codes: 0 ok, 1 check/bench failed, 2 bad input or environment.
 
 set here [file dirname [file normalize [info script]]]
-foreach f {common corners spec results bench check setup} { source [file join $here $f.tcl] }
+foreach f {common corners spec results bench check setup agree} { source [file join $here $f.tcl] }
 
 proc args_dict {argv defaults} {
     set d $defaults
@@ -53,7 +54,16 @@ switch -- $cmd {
         } err]} { dalir::die $err }
         exit [expr {$n > 0 ? 1 : 0}]
     }
+    agree {
+        set a [args_dict $rest [list BLOCK $dalir::blocks]]
+        if {[catch {
+            spec::load
+            foreach b [dalir::words [dict get $a BLOCK]] { dalir::check_block $b }
+            set n [agree::run [dalir::words [dict get $a BLOCK]]]
+        } err]} { dalir::die $err }
+        puts "agree: $n gap rows written to [results::file]"
+    }
     default {
-        dalir::die "unknown command '$cmd' (spec, setup, bench, check)"
+        dalir::die "unknown command '$cmd' (spec, setup, bench, check, agree)"
     }
 }

@@ -256,3 +256,55 @@ row tia_gain {
     def {Transimpedance at 2 MHz: differential output voltage over differential input current.}
     reason {Added: 2 kohm mixer/TIA gain of the link-budget paper's Table III.}
 }
+
+# ---------------------------------------------------------------- view agreement (brief use case 3) ---
+# flow/agree.tcl compares the behavioural view with the transistor view at every corner where both were measured
+# and writes gap_<metric> (absolute) / relgap_<metric> (relative, %) rows, view beh.
+row agree_qlna_amp {
+    block qlna bench agree metric gap_amp_err_db unit dB views {beh} corners all
+    limit {<= 0.2} brief "-" origin added
+    def {|amp_err_db(beh) - amp_err_db(tr)| at each corner measured in both views.}
+    reason {Added (use case 3): the behavioural QLNA must predict the I/Q amplitude error within 1/3 of its 0.6 dB budget.}
+}
+row agree_qlna_phase {
+    block qlna bench agree metric gap_phase_err_deg unit deg views {beh} corners all
+    limit {<= 1} brief "-" origin added
+    def {|phase_err_deg(beh) - phase_err_deg(tr)|.}
+    reason {Added (use case 3): 1/3 of the 3 deg budget.}
+}
+row agree_tia_zt {
+    block tia bench agree metric relgap_zt_kohm unit % views {beh} corners all
+    limit {<= 10} brief "-" origin added
+    def {|zt(beh) - zt(tr)| / zt(tr), TIA conversion (transimpedance) gain.}
+    reason {Added (use case 3): 10 % = 0.8 dB of chain gain.}
+}
+row agree_cfilt_fc {
+    block cfilt bench agree metric relgap_fc_mhz unit % views {beh} corners all
+    limit {<= 3} brief "-" origin added
+    def {|fc(beh) - fc(tr)| / fc(tr).}
+    reason {Added (use case 3): 3 % = 60 kHz, a tenth of the half bandwidth.}
+}
+row agree_cfilt_bw {
+    block cfilt bench agree metric relgap_bw_mhz unit % views {beh} corners all
+    limit {<= 5} brief "-" origin added
+    def {|bw(beh) - bw(tr)| / bw(tr).}
+    reason {Added (use case 3): a behavioural filter with an altered Q must be caught; 5 % = 50 kHz.}
+}
+row agree_cfilt_irr {
+    block cfilt bench agree metric gap_irr_db unit dB views {beh} corners all
+    limit {<= 2} brief "-" origin added
+    def {|irr(beh) - irr(tr)| of the filter's own image rejection.}
+    reason {Added (use case 3).}
+}
+row agree_lmv_startup {
+    block lmv bench agree metric relgap_startup_us unit % views {beh} corners all
+    limit {<= 20} brief "-" origin added
+    def {|startup(beh) - startup(tr)| / startup(tr), LO start-up time from the enable edge.}
+    reason {Added (use case 3): wake-up budgeting with the behavioural view must be within 20 %.}
+}
+row agree_lmv_fosc {
+    block lmv bench agree metric relgap_fosc_mhz unit % views {beh} corners all
+    limit {<= 1} brief "-" origin added
+    def {|fosc(beh) - fosc(tr)| / fosc(tr).}
+    reason {Added (use case 3): 1 % = 24 MHz, a fraction of one bank step.}
+}

@@ -161,7 +161,7 @@ test runner-5 {broken netlist: ERROR with bench, corner and log path; an ERROR r
     lassign [dalir_cmd -env $DUMMY_ENV bench BLOCK=broken BLOCKS_DIR=$CASES/blocks CORNERS=tt] code out
     set rows [results::read $SCRATCH/results.csv]
     set r [lsearch -inline -index 1 [lmap x $rows {list [dict get $x block] [dict get $x status]}] broken]
-    list $code [regexp {ERROR broken dc tr tt: .*unknown subckt.*\n\s+log: \S+/build/runs/broken/dc/tr/tt/ngspice.log} $out] \
+    list $code [regexp {ERROR broken dc tr tt: .*unknown subckt.*\n\s+log: \S+/build/runs_ext/blocks/broken/dc/tr/tt/ngspice.log} $out] \
         [lsearch -exact [lmap x $rows {expr {[dict get $x block] eq "broken" ? [dict get $x status] : [continue]}}] ERROR]
 } -result {1 1 0}
 

@@ -226,6 +226,14 @@ ngspice 45 has no PSS/PNOISE and `.tran` is noiseless except for `trnoise` sourc
 | tia_zin | <= 1000 ohm | - | added by the project |
 | tia_zcm | >= 30 deg | - | added by the project |
 | tia_gain | >= 10 kohm | - | added by the project |
+| agree_qlna_amp | <= 0.2 dB | - | added by the project |
+| agree_qlna_phase | <= 1 deg | - | added by the project |
+| agree_tia_zt | <= 10 % | - | added by the project |
+| agree_cfilt_fc | <= 3 % | - | added by the project |
+| agree_cfilt_bw | <= 5 % | - | added by the project |
+| agree_cfilt_irr | <= 2 dB | - | added by the project |
+| agree_lmv_startup | <= 20 % | - | added by the project |
+| agree_lmv_fosc | <= 1 % | - | added by the project |
 
 No brief figure is revised: the budget above meets each with margin, so the brief's numbers are the limits.
 After milestone 1 the limits are frozen (tests/cases/spec_limits_m1.txt, checked by `make test`).

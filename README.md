@@ -1,0 +1,77 @@
+# DALIR -- a low-IF Bluetooth Low Energy receiver front end on IHP SG13G2
+
+DALIR is the analog/RF front end of a BLE receiver for duty-cycled sensor nodes, on IHP SG13G2 (1.2 V, 130 nm
+CMOS, `sg13_lv` devices), built as the current-reuse chain of ISSCC 2015 paper 13.6 (`../shared/refs/`). A
+quadrature LNA whose RC network splits the RF into I and Q currents feeds a complementary P-N LMV cell -- one LC
+VCO whose NMOS and PMOS cross-coupled pairs also act as the mixer and share its bias current. The IF currents go
+into a common-gate TIA with a series gate resistor Rx (an active inductor for common mode at the LO), then into a
+current-recycling 2nd-order complex gm-C filter with the cross-coupled MNEG pair, centred at 2 MHz with 1 MHz
+bandwidth, which selects the channel and rejects the image. Every block has a transistor view (signed off) and a
+behavioural view with the same pins (B-sources and XSPICE `s_xfer`) for fast system simulation; CI keeps them in
+agreement. The user's brief is `../shared/refs/brief.md`; the spec table is `spec/spec.tcl`.
+
+```
+            50 ohm port + series-L fixture (bench)
+RFIN ──► QLNA ──I──► ┌──────────── LMV cell ────────────┐ ──IF I──► TIA ──► ┐
+         (RC: I lo-pass, │ P-N cross-coupled quad (I)      │                  │ complex gm-C filter
+          Q hi-pass)  ─Q─►│ P-N cross-coupled quad (Q)      │ ──IF Q──► TIA ──► │ +2 MHz, 1 MHz BW ──► OUT I/Q
+                         │ one shared tank (spiral+varactor+MIM bank) = LO │   │ (MNEG pair)
+                         └─────────────────────────────────┘                  ┘
+   IREF (reference current), EN (duty cycling), VTUNE, bank code; VDD = 1.2 V
+```
+
+## Two commands
+
+On a fresh machine of this kind (Debian 13, ngspice 45, Magic, KLayout, the kit in `$PDK_ROOT/ihp-sg13g2`):
+
+```
+make          # main job: set-up, characterise the blocks/chain at the typical corner in both views, print the spec table and the check
+make test     # the CI suite: flow tests, every block bench in short form at the ci corners, planted faults; ends with "N passed, N failed"
+```
+
+Both run the idempotent set-up first (`make setup`: checks tools and kit, copies the kit's `.spiceinit` into
+`build/`, records tool versions). No Debian package is needed today (tcltest ships with Tcl 8.6; nothing from
+tcllib is used), so nothing is installed; no package substitution was necessary. `make help` lists every target.
+
+## Targets (stable interface)
+
+| target | what it does |
+|---|---|
+| `make` | main job (see above) |
+| `make test` | CI suite, prints `N passed, N failed` last |
+| `make spec` | the spec table: row, definition, limit, the brief's figure beside it, reason |
+| `make bench BLOCK=b [CORNERS=ci\|signoff\|tt,ss_hot] [MC=n] [VIEW=tr\|beh\|pex] [MODE=ci\|full]` | run a block's benches, rows into `build/results.csv` |
+| `make check [BLOCK=b,...] [VIEW=tr,beh] [CORNERS=ci]` | hold `build/results.csv` against the spec; non-zero on any FAIL or missing row |
+| `make layout\|drc\|lvs\|pex BLOCK=b` | Magic Tcl layout, kit KLayout DRC/LVS, Magic RC extraction |
+
+Blocks: `qlna`, `lmv`, `tank`, `tia`, `cfilt`, and `rx` for the chain. Corners and sets (`ci` = tt, ss_hot,
+ff_cold; `signoff` = 11 PVT corners) and the Monte Carlo definition (kit mismatch sections, fixed base seed,
+sample k = seed base+k with a re-parse) live in `flow/corners.tcl`. `MODE=ci` is the short CI form of each bench,
+`MODE=full` the sign-off form.
+
+## Folder map
+
+```
+Makefile                 dispatch only; tclsh does the work
+flow/                    the flow in Tcl: dalir.tcl (command line), bench.tcl (runner), check.tcl (checker),
+                         spec.tcl (spec loader/printer), corners.tcl (PVT + MC), results.tcl, setup.tcl,
+                         layout.tcl + layout/ (Magic layout, KLayout DRC/LVS, Magic PEX)
+spec/spec.tcl            THE spec table (only place a limit is written)
+spec/hand.tcl            milestone-1 hand analysis -> spec/hand_analysis.md
+blocks/<b>/              one folder per block: <b>.spice (transistor view), <b>_beh.spice (behavioural view),
+                         <b>_tb_<bench>.spice (benches), layout/<b>.tcl (layout generator), README.md (figures)
+docs/CONVENTIONS.md      contract between blocks and flow (bench placeholders, MEAS lines, results rows)
+tests/                   run.tcl (suite driver), *.test; tests/cases/ = inputs the project wrote (planted
+                         faults, checker cases), tests/fixtures/ = files taken from elsewhere
+build/                   all output (runs, logs, results.csv, GDS, extraction) -- never committed
+```
+
+## Results and checking
+Each measurement is one row of `build/results.csv`:
+`block,bench,metric,view,corner,value,unit,limit,brief,status`. The checker reads only that file and the spec
+table; it recomputes every verdict, and a spec row with no measurement is a failure.
+
+## Status
+See the block READMEs for measured figures, and `spec/hand_analysis.md` for the milestone-1 analysis. The chain
+(`rx`) benches (gain, NF, IIP3, IRR under MC, wake-up) are not built yet, so `make check` on the whole table
+reports those rows as missing (a failure, by design) until they exist.
