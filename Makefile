@@ -15,7 +15,7 @@ DALIR   := $(TCLSH) flow/dalir.tcl
 # blocks that `make` (the main job) characterises, in both views
 MAIN_BLOCKS ?= qlna lmv tia tank cfilt
 
-.PHONY: all main help setup spec bench check agree test layout drc lvs pex clean
+.PHONY: all main help setup spec bench check agree datasheet test layout drc lvs pex clean
 
 all: main
 
@@ -46,6 +46,9 @@ check: ## hold build/results.csv against the spec table [BLOCK=b,...] [VIEW=..] 
 
 agree: ## view agreement (use case 3): gap rows beh vs tr from build/results.csv [BLOCK=b,...]
 	@$(DALIR) agree $(if $(BLOCK),BLOCK="$(BLOCK)")
+
+datasheet: ## docs/datasheet.md generated from build/results.csv (worst value per row and view, paper beside)
+	@$(DALIR) datasheet
 
 test: setup ## the CI suite (flow tests, block benches in short form, planted faults); ends with "N passed, N failed"
 	@$(TCLSH) tests/run.tcl

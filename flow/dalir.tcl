@@ -4,11 +4,12 @@
 #   tclsh flow/dalir.tcl bench BLOCK=b [CORNERS=ci] [MC=n] [VIEW=tr,beh] [MODE=ci|full] [BENCH=name] [BLOCKS_DIR=dir]
 #   tclsh flow/dalir.tcl check [BLOCK=b,...] [VIEW=tr] [CORNERS=ci] [RESULTS=file] [SPEC=file]
 #   tclsh flow/dalir.tcl agree [BLOCK=b,...]   (view agreement rows from build/results.csv)
+#   tclsh flow/dalir.tcl datasheet   (docs/datasheet.md from build/results.csv)
 #   tclsh flow/dalir.tcl setup
 # Exit codes: 0 ok, 1 check/bench failed, 2 bad input or environment.
 
 set here [file dirname [file normalize [info script]]]
-foreach f {common corners spec results bench check setup agree} { source [file join $here $f.tcl] }
+foreach f {common corners spec results bench check setup agree datasheet} { source [file join $here $f.tcl] }
 
 proc args_dict {argv defaults} {
     set d $defaults
@@ -63,7 +64,10 @@ switch -- $cmd {
         } err]} { dalir::die $err }
         puts "agree: $n gap rows written to [results::file]"
     }
+    datasheet {
+        if {[catch {spec::load; datasheet::run} err]} { dalir::die $err }
+    }
     default {
-        dalir::die "unknown command '$cmd' (spec, setup, bench, check, agree)"
+        dalir::die "unknown command '$cmd' (spec, setup, bench, check, agree, datasheet)"
     }
 }
