@@ -153,12 +153,50 @@ set G_filt [expr {pow(10, $G_filt_db / 20.0)}]
 set G_chain [expr {$Gm_lna * $cg_mix * $Zt * $G_filt}]
 set G_chain_db [db20 $G_chain]
 # noise: each block's own noise as a density at its input, referred to the port
-set NF_lna 8.0
+# QLNA noise: the RC split network alone (ideal elements, ngspice .noise at f0, I output) and the device channel
+# noise 4 k T gamma gm referred to the source: F_lna = F_net + 4 gamma / (gm Rs) at the matched port.
+proc qlna_network_F {} {
+    set dir [dalir::build hand]
+    set deck {* ideal QLNA RC network (R 100 ohm, C0 652 fF, fixture L 3.26 nH) with an ideal gm: noise factor of the I output
+Vs src 0 dc 0 ac 1
+Rs src a 50
+Lfix a in 3.26n
+R1 in gi 100
+C1 gi 0 652f
+C2 in gq 652f
+R2 gq 0 100
+G1 out 0 gi 0 5m
+Rl out 0 1 noisy=0
+.noise v(out) Vs lin 1 2441.75e6 2441.75e6
+.control
+run
+setplot noise1
+let tot = onoise_spectrum
+echo "TOTAL $&tot"
+alter R1 noisy=0
+alter R2 noisy=0
+run
+setplot noise2
+let src = onoise_spectrum
+echo "SOURCE $&src"
+.endc
+.end
+}
+    dalir::write_file $dir/qlna_net.spice $deck
+    set log [exec sh -c "cd '$dir' && PDK=ihp-sg13g2 ngspice -b qlna_net.spice 2>&1"]
+    if {![regexp {TOTAL\s+(\S+)} $log -> tot] || ![regexp {SOURCE\s+(\S+)} $log -> src]} {
+        error "QLNA network noise run failed: $log"
+    }
+    return [expr {($tot / $src) ** 2}]
+}
+set gamma 0.8
+set F_net [qlna_network_F]
+set F_lna [expr {$F_net + 4.0 * $gamma / ($Gm_lna * 50.0)}]
+set NF_lna [db10 $F_lna]
 set e_s [expr {sqrt($k_B * $T0 * 50.0)}]   ;# source noise at the matched port, V/rtHz
 set i_mix 4.0e-12    ;# A/rtHz at the LMV RF input (switch pairs, at the IF after commutation)
 set i_tia 4.0e-12    ;# A/rtHz at the TIA input (two CG devices, gm ~ 1 mS each, gamma ~ 0.8)
 set e_flt 50.0e-9    ;# V/rtHz at the filter input (gm cells, C = 4 pF class)
-set F_lna [undb10 $NF_lna]
 set a_mix [expr {($i_mix / $Gm_lna / $e_s) ** 2}]
 set a_tia [expr {($i_tia / ($Gm_lna * $cg_mix) / $e_s) ** 2}]
 set a_flt [expr {($e_flt / ($Gm_lna * $cg_mix * $Zt) / $e_s) ** 2}]
@@ -185,10 +223,16 @@ out "| TIA | [f %.1f [expr {$Zt/1e3}]] kohm | [f %.1f [expr {$i_tia*1e12}]] pA/r
 out "| complex filter | [f %.1f $G_filt_db] dB | [f %.0f [expr {$e_flt*1e9}]] nV/rtHz | [f %.2f $a_flt] | [f %.2f $V_flt] V pk (tones at 0.5 after the TIA pole) |"
 out "| **chain** | **[f %.1f $G_chain_db] dB** (>= 50) | source [f %.3f [expr {$e_s*1e9}]] nV/rtHz | **NF [f %.1f [db10 $F_tot]] dB** (<= 20) | **[f %.1f $IIP3_tot] dBm** (>= -31) |"
 out ""
+out "QLNA noise: the RC split network alone has a noise factor of [f %.2f $F_net] ([f %.2f [db10 $F_net]] dB, ideal elements, ngspice .noise of the"
+out "I output at f0): half of the source power feeds the Q branch and each resistor adds its own noise. The device adds"
+out "4 gamma/(gm Rs) = [f %.1f [expr {4.0*$gamma/($Gm_lna*50.0)}]] (gamma [f %.1f $gamma], gm [f %.0f [expr {$Gm_lna*1e3}]] mS), so NF_QLNA = [f %.1f $NF_lna] dB. Halving it would need twice the"
+out "gm, i.e. about twice the stack current. Revision (milestone 1): qlna_nf <= 13 dB (it was written as 10 dB from an"
+out "assumed 8 dB before this computation); the chain row (NF <= 20 dB) is unchanged and met with the margin below."
+out ""
 out "Margins at the budget point: gain [f %+.1f [expr {$G_chain_db-50}]] dB, NF [f %+.1f [expr {20-[db10 $F_tot]}]] dB, IIP3 [f %+.1f [expr {$IIP3_tot+31}]] dB."
 out "The filter dominates IIP3 (the test tones at IF 5 and 8 MHz are only lightly filtered before it): a TIA output pole near"
 out "4 MHz and >= 0.3 V pk filter input linearity are required. The block rows of spec/spec.tcl (qlna_gm >= 5 mS, lmv_cg >= -5 dB,"
-out "tia_gain >= 10 kohm, cfilt_gain >= 22 dB, qlna_nf <= 10 dB, qlna_iip3 >= -20 dBm) are this budget."
+out "tia_gain >= 10 kohm, cfilt_gain >= 22 dB, qlna_nf <= 13 dB, qlna_iip3 >= -20 dBm) are this budget."
 out ""
 
 # ------------------------------------------------------------------ 3. device data and first sizing

@@ -168,9 +168,9 @@ row qlna_s11 {
 }
 row qlna_nf {
     block qlna bench iq metric nf_db unit dB views {tr pex} corners all
-    limit {<= 10} brief "-" origin added
+    limit {<= 13} brief "-" origin added
     def {Noise figure of the QLNA (small-signal .noise, output current noise of the I path into a short, 50 ohm source) at 2440 MHz.}
-    reason {Added: Friis budget of hand.tcl.}
+    reason {Added; revised at milestone 1 by hand.tcl: the RC split network alone is 6.0 dB, the device adds 4 gamma/(gm Rs) -> 12.3 dB at gm = 5 mS; the chain NF budget (16.7 dB) still meets 20 dB.}
 }
 row qlna_iip3 {
     block qlna bench iip3 metric iip3_dbm unit dBm views {tr beh pex} corners all

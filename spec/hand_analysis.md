@@ -31,16 +31,22 @@ each gate the port amplitude at 1/RC once the series fixture inductor resonates 
 
 | block | gain | own noise (at its input) | NF contribution (factor) | IIP3 (own, at its input) |
 |---|---|---|---|---|
-| QLNA | 5.0 mS | NF 8.0 dB | 6.31 | -15.0 dBm |
+| QLNA | 5.0 mS | NF 12.3 dB | 16.80 | -15.0 dBm |
 | LMV mixer | 0.56 (-5.0 dB, ideal 2/pi = -3.9 dB) | 4.0 pA/rtHz | 3.20 | 300 uA pk |
 | TIA | 10.0 kohm | 4.0 pA/rtHz | 10.19 | 200 uA pk |
 | complex filter | 22.0 dB | 50 nV/rtHz | 15.93 | 0.30 V pk (tones at 0.5 after the TIA pole) |
-| **chain** | **50.9 dB** (>= 50) | source 0.447 nV/rtHz | **NF 15.5 dB** (<= 20) | **-24.7 dBm** (>= -31) |
+| **chain** | **50.9 dB** (>= 50) | source 0.447 nV/rtHz | **NF 16.6 dB** (<= 20) | **-24.7 dBm** (>= -31) |
 
-Margins at the budget point: gain +0.9 dB, NF +4.5 dB, IIP3 +6.3 dB.
+QLNA noise: the RC split network alone has a noise factor of 4.00 (6.02 dB, ideal elements, ngspice .noise of the
+I output at f0): half of the source power feeds the Q branch and each resistor adds its own noise. The device adds
+4 gamma/(gm Rs) = 12.8 (gamma 0.8, gm 5 mS), so NF_QLNA = 12.3 dB. Halving it would need twice the
+gm, i.e. about twice the stack current. Revision (milestone 1): qlna_nf <= 13 dB (it was written as 10 dB from an
+assumed 8 dB before this computation); the chain row (NF <= 20 dB) is unchanged and met with the margin below.
+
+Margins at the budget point: gain +0.9 dB, NF +3.4 dB, IIP3 +6.3 dB.
 The filter dominates IIP3 (the test tones at IF 5 and 8 MHz are only lightly filtered before it): a TIA output pole near
 4 MHz and >= 0.3 V pk filter input linearity are required. The block rows of spec/spec.tcl (qlna_gm >= 5 mS, lmv_cg >= -5 dB,
-tia_gain >= 10 kohm, cfilt_gain >= 22 dB, qlna_nf <= 10 dB, qlna_iip3 >= -20 dBm) are this budget.
+tia_gain >= 10 kohm, cfilt_gain >= 22 dB, qlna_nf <= 13 dB, qlna_iip3 >= -20 dBm) are this budget.
 
 ## 3. gm/Id of the kit devices (W = 10 um, L = 0.13 um, |Vds| = 0.6 V, tt, 27 C; ngspice sweep)
 
@@ -212,7 +218,7 @@ ngspice 45 has no PSS/PNOISE and `.tran` is noiseless except for `trnoise` sourc
 | qlna_amp_err_mc | <= 0.6 dB | - | added by the project |
 | qlna_gm | >= 5 mS | - | added by the project |
 | qlna_s11 | <= -10 dB | - | added by the project |
-| qlna_nf | <= 10 dB | - | added by the project |
+| qlna_nf | <= 13 dB | - | added by the project |
 | qlna_iip3 | >= -20 dBm | - | added by the project |
 | lmv_fosc | 2300..2600 MHz | - | added by the project |
 | lmv_amp | >= 0.4 V | - | added by the project |
