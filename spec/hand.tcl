@@ -335,47 +335,50 @@ out ""
 # ------------------------------------------------------------------ 6. tank
 set f_lo 2400e6 ; set f_hi 2483.5e6
 set margin 0.03
-set Q_L 8.0 ;# spiral Q at 2.44 GHz (notes: 8-12 for 3-6 nH on TopMetal2 with ~10 um lines)
+set Q_L 12.0 ;# spiral Q at 2.44 GHz needed (notes: 8-12 for 3-6 nH; larger/stacked spirals for more)
 set Q_C 40.0 ;# varactor + switched MIM bank Q
 set Q_t [expr {1.0 / (1.0/$Q_L + 1.0/$Q_C)}]
 set V_amp 0.45 ;# target differential peak LO amplitude
-set I_core $I_stack ;# the whole stack current switches through the tank (two quads, one tank)
+set I_core $I_lna ;# one tank per path: the path's QLNA current is commutated through its own tank
 set Rp_need [expr {$V_amp / ((4.0/$pi) * $I_core)}]
 set L_diff [expr {$Rp_need / ($Q_t * 2*$pi*2441.75e6)}]
 set C_tot [expr {1.0 / ((2*$pi*2441.75e6)**2 * $L_diff)}]
 set range_need [expr {($f_hi*(1+$margin))/($f_lo*(1-$margin))}]
 set Cratio [expr {$range_need**2}]
 set Rp [expr {$Q_t * 2*$pi*2441.75e6 * $L_diff}]
-# start-up: complementary P-N quads; per path quad gm_n + gm_p at balance; two quads on the tank
+# start-up: one complementary P-N quad per tank, gm_n + gm_p at balance (each device carries I_core/2)
 set gm_n [expr {16.0 * $I_sw}] ; set gm_p [expr {16.0 * $I_sw}]
-set G_neg [expr {2 * ($gm_n + $gm_p) / 2.0}] ;# differential negative conductance of two P-N quads
+set G_neg [expr {($gm_n + $gm_p) / 2.0}] ;# differential negative conductance of one P-N quad
 set G_t [expr {1.0 / $Rp}]
 set su_margin [expr {$G_neg / $G_t}]
 # worst corner: gm/Id at ss_hot lower by ~20 %, Q_L lower by ~10 % (metal R +25 % at 85 C)
 set su_margin_worst [expr {$su_margin * 0.8 * 0.9}]
 set C_se [expr {2 * $C_tot}]
-set sigma [expr {(2*($gm_n+$gm_p) - 2.0/$Rp) / (2.0 * $C_se)}]
+set sigma [expr {(($gm_n+$gm_p) - 2.0/$Rp) / (2.0 * $C_se)}]
 set t_grow [expr {log($V_amp / 1e-5) / $sigma}]
 out "## 6. Tank, start-up margin, tuning range and start-up time"
 out ""
-out "One tank serves I and Q: two P-N cross-coupled quads (one per path, each with its own RF injection) sit on the same"
-out "tank, so the I and Q mixers see the same LO phase by construction (the quadrature is in the RF, made by the QLNA)."
-out "Two locked tanks would need coupling to hold the phase and twice the area/current. The whole stack current"
-out "([f %.2f [expr {$I_core*1e3}]] mA) is commutated through the tank, so the swing is current-limited: V = (4/pi) I Rp."
+out "Decision (revised with the LMV design of issue 3, see blocks/lmv/README.md): I and Q use TWO tanks, locked in phase"
+out "by a series R-C link per side. One shared tank with an I quad and a Q quad does not work as a mixer: in each LO half"
+out "period both quads' conducting PMOS devices feed the same tank node, so each IF output carries (i_I + i_Q)/2 and the"
+out "quadrature made by the QLNA is lost. With a tank per path, each path's QLNA current ([f %.2f [expr {$I_core*1e3}]] mA) is"
+out "commutated through its own tank, so the swing is current-limited at V = (4/pi) I Rp with that current, which sets a"
+out "high parallel resistance: this is the hardest number of the chain."
 out ""
 out "| quantity | value |"
 out "|---|---|"
-out "| Q of the spiral (planning, notes), of varactor + bank | [f %.0f $Q_L], [f %.0f $Q_C] -> tank Q [f %.1f $Q_t] |"
-out "| Rp needed for [f %.2f $V_amp] V differential peak | [f %.0f $Rp_need] ohm |"
-out "| L (differential) | [f %.2f [expr {$L_diff*1e9}]] nH |"
+out "| Q of the spiral needed, of varactor + bank | [f %.0f $Q_L], [f %.0f $Q_C] -> tank Q [f %.1f $Q_t] |"
+out "| Rp needed for [f %.2f $V_amp] V differential peak with [f %.2f [expr {$I_core*1e3}]] mA (loaded, incl. the cell) | [f %.0f $Rp_need] ohm |"
+out "| L (differential) at that Q | [f %.2f [expr {$L_diff*1e9}]] nH |"
 out "| total differential C at 2441.75 MHz | [f %.0f [expr {$C_tot*1e15}]] fF |"
 out "| tuning ratio needed (band +-[f %.0f [expr {$margin*100}]] % corner margin) | f [f %.3f $range_need], C [f %.3f $Cratio] |"
-out "| negative conductance of two quads (gm/Id 16) | [f %.2f [expr {$G_neg*1e3}]] mS vs tank [f %.2f [expr {$G_t*1e3}]] mS: start-up margin [f %.1f $su_margin] (tt), ~[f %.1f $su_margin_worst] (ss_hot estimate) |"
+out "| negative conductance of one quad (gm/Id 16) | [f %.2f [expr {$G_neg*1e3}]] mS vs tank [f %.2f [expr {$G_t*1e3}]] mS: start-up margin [f %.1f $su_margin] (tt), ~[f %.1f $su_margin_worst] (ss_hot estimate) |"
 out "| small-signal growth rate | [f %.2e $sigma] 1/s -> 10 uV to [f %.2f $V_amp] V in [f %.1f [expr {$t_grow*1e9}]] ns |"
 out ""
-out "The bank therefore needs C_max/C_min >= [f %.2f $Cratio] including the fixed parasitics (devices, spiral, wiring); a 3-bit"
-out "binary MIM bank with a varactor covering more than one LSB step gives overlap between adjacent codes (tank_overlap >= 0)."
-out "tank_q >= 6 keeps the worst-corner start-up margin above ~[f %.1f [expr {$su_margin_worst*6.0/$Q_t}]]."
+out "The first tank (L 4.8 nH, Q 8-10, Rp 630-800 ohm alone, ~360 ohm loaded) gave 0.06-0.11 V at 0.24 mA: the spiral"
+out "must grow to ~[f %.0f [expr {$L_diff*1e9}]] nH at Q >= [f %.0f $Q_L] (tank v2). The bank needs C_max/C_min >= [f %.2f $Cratio] including the fixed"
+out "parasitics; a 3-bit binary MIM bank with a varactor covering more than one LSB step gives overlap between adjacent"
+out "codes (tank_overlap >= 0). tank_q >= 6 is the floor below which the LMV cannot start at the worst corner."
 out ""
 out "Start-up time: the oscillation itself grows in tens of ns; the wake-up is set by the bias network (mirror and RC"
 out "gate-bias nodes, us class with 10 uA reference currents into ~pF of gate and decoupling capacitance) and by the filter"

@@ -106,24 +106,27 @@ the corners stay inside it. A channel-independent trim code per corner is enough
 
 ## 6. Tank, start-up margin, tuning range and start-up time
 
-One tank serves I and Q: two P-N cross-coupled quads (one per path, each with its own RF injection) sit on the same
-tank, so the I and Q mixers see the same LO phase by construction (the quadrature is in the RF, made by the QLNA).
-Two locked tanks would need coupling to hold the phase and twice the area/current. The whole stack current
-(0.50 mA) is commutated through the tank, so the swing is current-limited: V = (4/pi) I Rp.
+Decision (revised with the LMV design of issue 3, see blocks/lmv/README.md): I and Q use TWO tanks, locked in phase
+by a series R-C link per side. One shared tank with an I quad and a Q quad does not work as a mixer: in each LO half
+period both quads' conducting PMOS devices feed the same tank node, so each IF output carries (i_I + i_Q)/2 and the
+quadrature made by the QLNA is lost. With a tank per path, each path's QLNA current (0.25 mA) is
+commutated through its own tank, so the swing is current-limited at V = (4/pi) I Rp with that current, which sets a
+high parallel resistance: this is the hardest number of the chain.
 
 | quantity | value |
 |---|---|
-| Q of the spiral (planning, notes), of varactor + bank | 8, 40 -> tank Q 6.7 |
-| Rp needed for 0.45 V differential peak | 707 ohm |
-| L (differential) | 6.91 nH |
-| total differential C at 2441.75 MHz | 615 fF |
+| Q of the spiral needed, of varactor + bank | 12, 40 -> tank Q 9.2 |
+| Rp needed for 0.45 V differential peak with 0.25 mA (loaded, incl. the cell) | 1414 ohm |
+| L (differential) at that Q | 9.98 nH |
+| total differential C at 2441.75 MHz | 426 fF |
 | tuning ratio needed (band +-3 % corner margin) | f 1.099, C 1.207 |
-| negative conductance of two quads (gm/Id 16) | 4.00 mS vs tank 1.41 mS: start-up margin 2.8 (tt), ~2.0 (ss_hot estimate) |
-| small-signal growth rate | 2.10e+09 1/s -> 10 uV to 0.45 V in 5.1 ns |
+| negative conductance of one quad (gm/Id 16) | 2.00 mS vs tank 0.71 mS: start-up margin 2.8 (tt), ~2.0 (ss_hot estimate) |
+| small-signal growth rate | 1.52e+09 1/s -> 10 uV to 0.45 V in 7.1 ns |
 
-The bank therefore needs C_max/C_min >= 1.21 including the fixed parasitics (devices, spiral, wiring); a 3-bit
-binary MIM bank with a varactor covering more than one LSB step gives overlap between adjacent codes (tank_overlap >= 0).
-tank_q >= 6 keeps the worst-corner start-up margin above ~1.8.
+The first tank (L 4.8 nH, Q 8-10, Rp 630-800 ohm alone, ~360 ohm loaded) gave 0.06-0.11 V at 0.24 mA: the spiral
+must grow to ~10 nH at Q >= 12 (tank v2). The bank needs C_max/C_min >= 1.21 including the fixed
+parasitics; a 3-bit binary MIM bank with a varactor covering more than one LSB step gives overlap between adjacent
+codes (tank_overlap >= 0). tank_q >= 6 is the floor below which the LMV cannot start at the worst corner.
 
 Start-up time: the oscillation itself grows in tens of ns; the wake-up is set by the bias network (mirror and RC
 gate-bias nodes, us class with 10 uA reference currents into ~pF of gate and decoupling capacitance) and by the filter
