@@ -1,0 +1,119 @@
+* qlna_tb_iq.spice -- QLNA I/Q bench: trim search, I/Q amplitude and phase error, gm, S11, NF, current.
+* BENCH: finds the RC trim code, then I/Q amplitude/phase error, gm, S11 over 2400-2483.5 MHz, NF at 2440 MHz
+* VIEWS: tr beh pex
+* MC: yes
+*
+* Fixture (external, not part of the block): 50 ohm source -> 100 pF DC block -> series L_match -> RFIN.
+* L_match = 3.3 nH resonates the -j50 ohm of Zin = (R + 1/sC)/2 at ~2.44 GHz (stated matching fixture, one
+* value for every corner and code). The drains are held at 0.40 V by ideal DC sources (the LMV tail they feed
+* in the chain); their AC currents are the short-circuit output currents. IREF = 10 uA ideal source, EN = VDD.
+* Trim search: every code 0..7 (TRIM2..0) is swept over the band; the code with the smallest worst-case
+* |I/Q amplitude error| is kept (what a calibration comparing the I and Q amplitudes would select) and every
+* figure is then measured at that code. INFO lines give each code's mid-band I/Q ratio and phase.
+* gm_ms = |I(OUT_I)| / |V(port)| at 2440 MHz (port = the 50 ohm reference plane before L_match).
+* s11 = 2 V(port)/V(src) - 1 (source EMF 1 V, 50 ohm).
+* nf_db: .noise of the I drain current (via a 1 V/A CCVS) referred to the source EMF:
+*   NF = inoise^2 / (4 k T 50 ohm), T = simulation temperature (the 50 ohm resistor's own noise).
+* idd_ma: both drain currents + VDD pin current (IREF excluded), at the operating point.
+* Metrics: amp_err_db phase_err_deg gm_ms s11_max_db nf_db (tr/pex only) trim_code idd_ma; gmq_ms (info).
+@LIBS@
+@INCLUDE@
+.param vsup = @VDD@
+.temp @TEMP@
+.option temp=@TEMP@
+VDD vdd 0 @VDD@
+VSS vss 0 0
+* ---- source and matching fixture
+VSRC src 0 DC 0 AC 1
+RSRC src port 50
+CBLK port rf_l 100p
+LMATCH rf_l rfin 3.3n
+* ---- bias and control
+IREF 0 iref 10u
+VEN en 0 @VDD@
+VT2 trim2 0 0
+VT1 trim1 0 0
+VT0 trim0 0 0
+* ---- drains held at the LMV tail voltage
+VDI out_i 0 0.40
+VDQ out_q 0 0.40
+* ---- noise output: I-path short-circuit current as a voltage (1 V per A)
+HSENSE nout 0 VDI 1
+XDUT rfin out_i out_q iref en trim2 trim1 trim0 vdd vss @DUT@
+.control
+@MCSEED@
+set mode = @MODE@
+set vdd = @VDD@
+set view = @VIEW@
+strcmp isfull $mode full
+if $isfull eq 0
+  set npts = 85
+else
+  set npts = 18
+end
+* ---- DC: LNA current (drain currents + VDD pin, IREF excluded)
+op
+let idd_ma = (-i(vdi) - i(vdq) - i(vdd)) * 1e3
+echo "MEAS idd_ma $&idd_ma mA"
+print i(vdi) i(vdq) i(vdd) v(xdut.gate_i) v(xdut.gate_q) v(xdut.vbias_rf) v(iref) v(xdut.en_b) v(xdut.trim0_b)
+* ---- trim search
+set bestcode = -1
+set besterr = 1e9
+foreach code 0 1 2 3 4 5 6 7
+  let cc = $code
+  let b2 = floor(cc/4)
+  let b1 = floor((cc - 4*b2)/2)
+  let b0 = cc - 4*b2 - 2*b1
+  let v2 = b2*$vdd
+  let v1 = b1*$vdd
+  let v0 = b0*$vdd
+  alter vt2 dc = $&v2
+  alter vt1 dc = $&v1
+  alter vt0 dc = $&v0
+  ac lin $npts 2400e6 2483.5e6
+  let aerr = vecmax(abs(db(i(vdi)) - db(i(vdq))))
+  let amid = db(i(vdi)[$npts/2]) - db(i(vdq)[$npts/2])
+  let pmid = 180/pi * ph(i(vdi)[$npts/2]/i(vdq)[$npts/2])
+  echo "INFO trim code $code amp_err_db $&aerr (mid band I/Q $&amid dB, $&pmid deg)"
+  if $&aerr < $besterr
+    set besterr = $&aerr
+    set bestcode = $code
+  end
+end
+echo "MEAS trim_code $bestcode"
+let cc = $bestcode
+let b2 = floor(cc/4)
+let b1 = floor((cc - 4*b2)/2)
+let b0 = cc - 4*b2 - 2*b1
+let v2 = b2*$vdd
+let v1 = b1*$vdd
+let v0 = b0*$vdd
+alter vt2 dc = $&v2
+alter vt1 dc = $&v1
+alter vt0 dc = $&v0
+* ---- all figures at the found code
+ac lin $npts 2400e6 2483.5e6
+let amp_err_db = vecmax(abs(db(i(vdi)) - db(i(vdq))))
+let dph = 180/pi * ph(i(vdi)/i(vdq))
+let phase_err_deg = vecmax(abs(abs(dph) - 90))
+let s11 = 2*v(port) - 1
+let s11_max_db = vecmax(db(s11))
+echo "MEAS amp_err_db $&amp_err_db dB"
+echo "MEAS phase_err_deg $&phase_err_deg deg"
+echo "MEAS s11_max_db $&s11_max_db dB"
+* gm at 2440 MHz: |I_I| / |V_port|
+ac lin 1 2440e6 2440e6
+let gm_ms = 1e3 * mag(i(vdi)) / mag(v(port))
+let gmq_ms = 1e3 * mag(i(vdq)) / mag(v(port))
+echo "MEAS gm_ms $&gm_ms mS"
+echo "MEAS gmq_ms $&gmq_ms mS"
+* ---- noise figure (transistor / extracted views only)
+strcmp isbeh $view beh
+if $isbeh ne 0
+  noise v(nout) vsrc lin 1 2440e6 2440e6
+  let tk = @TEMP@ + 273.15
+  let nf_db = 10*log10(inoise_spectrum^2 / (4*1.380649e-23*tk*50))
+  echo "MEAS nf_db $&nf_db dB"
+end
+.endc
+.end
