@@ -37,7 +37,10 @@ proc dalir_cmd {args} {
 
 set pattern [lindex $argv 0]
 set t0 [clock seconds]
-foreach f [lsort [glob -directory $::TESTDIR *.test]] {
+set order {flow.test blocks.test layout.test}
+set files [lmap n $order {file join $::TESTDIR $n}]
+foreach f [glob -directory $::TESTDIR *.test] { if {$f ni $files} { lappend files $f } }
+foreach f $files {
     if {$pattern ne "" && ![string match *$pattern* [file tail $f]]} continue
     puts "== [file tail $f]"
     flush stdout

@@ -4,8 +4,9 @@
 # parameter changed (SPIRAL_OVERRIDE) into build/tank/fault/, and check_geometry.tcl is run against the
 # unchanged model blocks/tank/spiral.spice. The check must FAIL for every variant; the unchanged drawing
 # must PASS (so a check that always fails is caught too). Exit 0 only then. Prints "TEST PASS"/"TEST FAIL".
-# Plants: space 3 -> 3.5 um, width 12 -> 11 um, turns 3 -> 2, outer size 300 -> 290 um (relative to
-#   layout/spiral_params.tcl, read at run time so the plants follow the design).
+# Plants (relative to layout/spiral_params.tcl, read at run time so the plants follow the design; v2 values
+#   in brackets): space +0.5 um (2.5 -> 3.0), width -1 um (12 -> 11), turns -1 (4 -> 3), outer size -10 um
+#   (380 -> 370), Metal1 ground shield left out (shield 1 -> 0), shield strip width +0.3 um (1.2 -> 1.5).
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. .. ..]]
 set tank [file join $root blocks tank]
@@ -17,7 +18,9 @@ set plants [list \
     space   [list space [expr {[dict get $spiral_params space] + 0.5}]] \
     width   [list width [expr {[dict get $spiral_params width] - 1.0}]] \
     turns   [list turns [expr {[dict get $spiral_params turns] - 1}]] \
-    dout    [list dout  [expr {[dict get $spiral_params dout] - 10.0}]] ]
+    dout    [list dout  [expr {[dict get $spiral_params dout] - 10.0}]] \
+    shield  [list shield 0] \
+    sh_w    [list sh_w  [expr {[dict get $spiral_params sh_w] + 0.3}]] ]
 set bad 0
 foreach {name ov} $plants {
     set gds [file join $fdir spiral_$name.gds]
