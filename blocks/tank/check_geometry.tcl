@@ -33,6 +33,20 @@ foreach v [split $gs ,] {
     if {abs($v - $ms) > $tol} { lappend fails "space drawn $v model $ms"; break }
 }
 if {[llength [split $gw ,]] != 4*$mt} { lappend fails "line count [llength [split $gw ,]] expected [expr {4*$mt}]" }
+# patterned ground shield: the model line carries shield/sh_w/sh_p (older models without it: no shield)
+if {![regexp {shield=(\S+) sh_w=(\S+) sh_p=(\S+)} $txt -> msh msw msp]} { set msh 0; set msw -; set msp - }
+if {![regexp {SHIELD polys (\S+) width (\S+) pitch (\S+)} $out -> gsn gsw gsp]} {
+    lappend fails "shield measurement missing"; set gsn -1; set gsw -; set gsp -
+}
+puts "model : shield $msh sh_w $msw sh_p $msp"
+puts "drawn : shield polygons $gsn widths {$gsw} pitches {$gsp}"
+if {$msh} {
+    if {$gsn != 1} { lappend fails "shield drawn as $gsn Metal1 polygons, model has one shield net" }
+    if {$gsw eq "-" || [llength [split $gsw ,]] < 3} { lappend fails "shield strips not found by the probe" } else {
+        foreach v [split $gsw ,] { if {abs($v - $msw) > $tol} { lappend fails "shield strip width drawn $v model $msw"; break } }
+        foreach v [split $gsp ,] { if {abs($v - $msp) > $tol} { lappend fails "shield pitch drawn $v model $msp"; break } }
+    }
+} elseif {$gsn != 0} { lappend fails "Metal1 under the coil ($gsn polygons) but the model has no shield" }
 foreach v [list $gdx $gdy] {
     if {abs($v - $md) > $tol} { lappend fails "outer size drawn $v model $md"; break }
 }

@@ -5,7 +5,8 @@
 * Circuit: A -[cap_cmim]- bit_a -[NMOS switch]- bit_b -[cap_cmim]- B. The series switch sits at the
 *   differential virtual ground, so one Ron per bit; two 1 um NMOS pull bit_a/bit_b to VSS when on (switch
 *   source/drain at 0 V, Vgs = VDD). Off: MIM in series with the switch's junction/overlap C.
-*   Switch cells scale with the MIM area (equal Ron*C per bit): 4 um per ~64 um^2 of MIM per side.
+*   Switch cells scale with the MIM area (equal Ron*C per bit): v2 uses about one cell per 10 um^2 of MIM
+*   per side (bit on: Q 52-61 at 2.44 GHz, tt; see tank.spice).
 .subckt tank_bit A B EN VSS cw=10 sm=4
 XCa  A     bit_a cap_cmim w={cw*1u} l={cw*1u}
 XCb  B     bit_b cap_cmim w={cw*1u} l={cw*1u}

@@ -9,9 +9,10 @@
 *   q_tank: at the (code, VTUNE) point nearest 2440 MHz, Q = f0/(2 G) * dB/df at f0 (Y = G + jB).
 *   q_band_min (info): the lowest such Q over all swept points that fall inside 2400-2483.5 MHz (the
 *   point nearest 2440 MHz depends on the VTUNE grid; the varactor Q dips in its C-V transition).
-* LMV-equivalent load (bench-only, ideal): c_lmv = 200 fF per side, the LMV cell's load on each tank node,
-*   estimated from blocks/lmv/lmv.spice sizes in ngspice at 2.44 GHz (tt): Cdd NMOS 50u/0.13 31 fF + Cdd PMOS
-*   60u/0.13 33 fF + Cgg of the opposite NMOS 54 fF and PMOS 66 fF (through ~1.9 pF coupling) + wiring;
+* LMV-equivalent load (bench-only, ideal): c_lmv = 240 fF per side, the LMV cell's load on each tank node as
+*   its designer measured it (blocks/lmv/README.md, v2 brief: ~240 fF, 4x the early 60 fF assumption; v1 of
+*   this bench used 200 fF from device sizes); the cell's loss (gds, device Rs) is NOT included -- q_tank and
+*   rp_diff_ohm are the tank's own;
 *   and a common-mode bias of 0.6 V through 100 kohm per side (DC only: varactor and bank are AC coupled,
 *   so the LO common mode does not move the tuning; 100 kohm keeps the bias loss out of q_tank).
 *   Bneg is switched on in the full form only (transient check of one point).
@@ -26,7 +27,7 @@
 @INCLUDE@
 .temp @TEMP@
 .option temp=@TEMP@
-.param vddv=@VDD@ c_lmv=200f
+.param vddv=@VDD@ c_lmv=240f
 VDD    vdd   0 @VDD@
 VTUNE  vtune 0 0
 VB2    b2    0 0
@@ -39,10 +40,12 @@ Clmvp  lo_p  0 {c_lmv}
 Clmvn  lo_n  0 {c_lmv}
 Iac    lo_n  lo_p dc 0 ac 1
 * LMV-equivalent negative conductance (bench-only B-source), off (neg_en = 0) for the AC sweeps:
-*   small-signal -ineg/vs = -2.4 mS diff (1.3-2x the tank loss 1/Rp over the corners), tanh limiting
-*   sets the amplitude.
+*   small-signal -ineg/vs = -2.4 mS diff (v2 tank: 4-7x the tank loss 1/Rp over the corners); the tanh
+*   limits the current to +-0.24 mA, the LMV cell's commutated current per path (blocks/lmv/README.md), so
+*   vpk_tran ~ (4/pi) 0.24 mA Rp is the swing an ideal 0.24 mA commutating cell would reach on this tank
+*   (no cell loading, no cell capacitance beyond c_lmv).
 Vneg   neg_en 0 0
-Bneg   lo_p  lo_n I = -v(neg_en)*0.48m*tanh(v(lo_p,lo_n)/0.2)
+Bneg   lo_p  lo_n I = -v(neg_en)*0.24m*tanh(v(lo_p,lo_n)/0.1)
 Ikick  lo_n  lo_p dc 0 pulse(0 200u 0.1n 20p 20p 200p 1)
 Xdut   lo_p lo_n vtune b2 b1 b0 0 @DUT@
 .control

@@ -11,12 +11,14 @@
 # Markers: Magic's "inductor" layer writes IND 27/0; the IND pin 27/2, the IND text 27/25 (LA/LB) and the
 #   TEXT 63/0 "inductor2" that the kit's KLayout LVS needs are added by layout/add_ind_markers.py (KLayout
 #   python), because Magic's cifoutput has no 27/2 / 27/25 layer.
+# Shield (shield = 1): a Metal1 patterned ground shield under the coil, label/port VSS (see below).
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. .. ..]]
 source [file join $here spiral_params.tcl]
 if {[info exists ::env(SPIRAL_OVERRIDE)]} {
     foreach {k v} $::env(SPIRAL_OVERRIDE) { dict set spiral_params $k $v }
 }
+foreach {k v} {shield 0 sh_w 1.2 sh_p 3.0} { if {![dict exists $spiral_params $k]} { dict set spiral_params $k $v } }
 dict with spiral_params {}
 set out [file join $root build tank spiral.gds]
 if {[info exists ::env(SPIRAL_OUT)]} { set out $::env(SPIRAL_OUT) }
@@ -94,6 +96,38 @@ port make 1
 box [um $q] [um $yb] [um [expr {$q+$w}]] [um [expr {$yb+$w}]]
 label LB c metal7
 port make 2
+# Patterned ground shield (shield = 1): Metal1 strips under the coil, perpendicular to the coil side above
+#   them (vertical strips in the bottom/top triangles, horizontal in the left/right ones), pitch sh_p, width
+#   sh_w, half size hs = dout/2 + 2 um. Each strip ends in a chain of sh_p + sh_w squares along the
+#   diagonals (centres (+-k sh_p, +-k sh_p), neighbours overlap by sh_w x sh_w): the two diagonal spines
+#   join every strip into one net (an X, no closed loop around the coil). Labelled VSS at the
+#   lower-left spine end. Smallest Metal1 gap: sh_p/2 - sh_w (0.3 um at 3.0/1.2 >= M1.e 0.22 um).
+if {$shield} {
+    set hs [expr {$dout/2.0 + 2.0}]
+    set N [expr {int(floor(($hs - $sh_w/2.0)/$sh_p))}]
+    set hw [expr {$sh_w/2.0}]
+    set hb [expr {($sh_p + $sh_w)/2.0}]
+    for {set k 0} {$k <= $N} {incr k} {
+        set c [expr {$k*$sh_p}]
+        foreach sx {1 -1} { foreach sy {1 -1} {
+            rect metal1 [expr {$sx*$c-$hb}] [expr {$sy*$c-$hb}] [expr {$sx*$c+$hb}] [expr {$sy*$c+$hb}]
+        } }
+    }
+    for {set i [expr {-$N}]} {$i <= $N} {incr i} {
+        set c [expr {$i*$sh_p}]
+        set e [expr {abs($i)*$sh_p}]
+        # bottom / top triangles: vertical strips at x = c from the edge to the diagonal (|y| = |c|)
+        rect metal1 [expr {$c-$hw}] [expr {-$hs}] [expr {$c+$hw}] [expr {-$e}]
+        rect metal1 [expr {$c-$hw}] $e [expr {$c+$hw}] $hs
+        # left / right triangles: horizontal strips at y = c
+        rect metal1 [expr {-$hs}] [expr {$c-$hw}] [expr {-$e}] [expr {$c+$hw}]
+        rect metal1 $e [expr {$c-$hw}] $hs [expr {$c+$hw}]
+    }
+    set c [expr {-$N*$sh_p}]
+    box [um [expr {$c-$hw}]] [um [expr {$c-$hw}]] [um [expr {$c+$hw}]] [um [expr {$c+$hw}]]
+    label VSS c metal1
+    port make 3
+}
 # IND marker: coil + margin, bottom edge on the lead ends
 set m $margin
 rect inductor [expr {-$dout/2.0-$m}] $yb [expr {$dout/2.0+$m}] [expr {$dout/2.0+$m}]

@@ -1,9 +1,43 @@
-# tank -- LO tank of the DALIR LMV cell (own spiral + MOS varactor + 3-bit switched MIM bank)
+# tank -- LO tank of the DALIR LMV cell (own spiral + ground shield + MOS varactor + 3-bit switched MIM bank)
+
+**v2.** `tank.spice` times for the LMV designer: 02:24 UTC first v2 (unshielded, Rp ~1.4 k), 02:29 UTC shielded
+spiral (Rp ~2.1 k), 02:35 UTC final (varactor bias R and bank switches improved, Rp ~2.2 k at tt).
+v1 (4.8 nH, Q 10, Rp 530-880 ohm) could not give the LMV cell its 0.4 V swing at 0.24 mA per path. v2 raises
+the tank's parallel resistance about 2.5-3x: a 4-turn 380 um spiral (L_eff 12.6 nH) over a Metal1 patterned
+ground shield (model Q 12.5), caps shrunk and re-centred for the LMV's real load of 240 fF per side.
 
 Pins (both views, fixed): `.subckt tank LO_P LO_N VTUNE B2 B1 B0 VSS` (`tank_beh` in the behavioural view).
 `LO_P/LO_N` differential tank nodes to the LMV cell; `VTUNE` 0..VDD (higher = lower f); `B2..B0` bank code
-(logic 0/VDD, 1 = capacitor in = lower f); `VSS` substrate/ground. The LO common mode is free: varactor and
-bank are AC coupled, only the spiral's DC path joins `LO_P` and `LO_N`.
+(logic 0/VDD, 1 = capacitor in = lower f); `VSS` substrate and the spiral's ground shield. The LO common mode
+is free: varactor and bank are AC coupled, only the spiral's DC path joins `LO_P` and `LO_N`.
+
+## Rp for the LMV cell (what the LMV designer asked for)
+`tclsh blocks/tank/rp_table.tcl tt ss_hot` (after `make bench BLOCK=tank CORNERS=tt,ss_hot`): |Z_diff| peak
+(ohm) and its frequency (MHz) per bank code at VTUNE = VDD/2, tank alone and with 240 fF (ideal, lossless)
+per side. "Alone" resonates 20 % high (the caps are sized for the LMV load), so the loaded column is the one
+that applies in band; Rp = Q w L, so it falls with f and with the bank's switch loss toward code 7.
+
+| code | tt alone | tt + 240 fF/side | ss_hot alone | ss_hot + 240 fF/side |
+|---|---|---|---|---|
+| 0 | 3026 @ 3001 | 2294 @ 2498 | 2435 @ 2959 | 1848 @ 2474 |
+| 1 | 2907 @ 2944 | 2227 @ 2465 | 2325 @ 2898 | 1787 @ 2438 |
+| 2 | 2800 @ 2892 | 2166 @ 2434 | 2229 @ 2842 | 1732 @ 2404 |
+| 3 | 2701 @ 2841 | 2107 @ 2404 | 2141 @ 2788 | 1680 @ 2372 |
+| 4 | 2580 @ 2785 | 2037 @ 2370 | 2034 @ 2730 | 1618 @ 2336 |
+| 5 | 2498 @ 2740 | 1986 @ 2341 | 1963 @ 2683 | 1573 @ 2305 |
+| 6 | 2424 @ 2697 | 1939 @ 2315 | 1899 @ 2638 | 1532 @ 2277 |
+| 7 | 2353 @ 2656 | 1893 @ 2288 | 1838 @ 2595 | 1493 @ 2249 |
+
+In band (loaded, 2400-2484 MHz) the tank gives **2.1-2.3 kohm at tt, 1.7-1.85 kohm at ss_hot** (v1: 630-810 /
+~530). The bench's point nearest 2440 MHz (`rp_diff_ohm`, full form) is 1767-2917 ohm over the 11 corners,
+worst ff_hot 1767 ohm. The hot corners lose ~20 % through the assumed metal TCR (3.9e-3/K on the spiral R).
+The LMV cell's own loss (device gds, switch R) is not in these numbers: it comes in parallel. The bench
+transient (full form) drives the tank with an ideal +-0.24 mA tanh-limited negative conductance (the cell's
+current per path): differential peak **0.63 V at tt, 0.50 V at ss_hot (worst)**, 0.50-0.85 V over the corners,
+i.e. above 0.4 V with ~1.25x margin at the worst corner before the cell's own loading. Per the LMV README the
+cell loading took v1 from 632 to ~360 ohm (an extra ~840 ohm in parallel); if that loading stayed the same,
+v2 would give 2.1k || 0.84k ~ 0.6 kohm -> ~0.18 V: the cell's own loss has to drop too (it is set by the
+devices, not the tank).
 
 ## Files
 | file | what |
@@ -16,7 +50,8 @@ bank are AC coupled, only the spiral's DC path joins `LO_P` and `LO_N`.
 | `tank_tb_tune.spice` | bench: fmin/fmax/overlap over 8 codes x VTUNE, q_tank; full form adds a transient |
 | `spiral_model.tcl` | computes the model from the geometry and the kit stack, writes `spiral.spice` + `spiral_report.md` |
 | `spiral_report.md` | **generated** model report: L, R, Q, SRF and the L cross-check |
-| `check_geometry.tcl` | holds the drawn GDS (turns, every width and gap, outer size) to the model's parameters |
+| `check_geometry.tcl` | holds the drawn GDS (turns, every width and gap, outer size, shield strips) to the model's parameters |
+| `rp_table.tcl` | |Z| peak per code, tank alone and with 240 fF/side, for the LMV designer (decks/logs in `build/tank/rp/`) |
 | `layout/spiral_params.tcl` | the geometry, written once (read by generator, model and tests) |
 | `layout/spiral.tcl` | Magic Tcl generator of the spiral (our own geometry, not the kit's inductor PCell) |
 | `layout/add_ind_markers.py` | KLayout python: adds IND pin 27/2, IND text 27/25 LA/LB, TEXT 63/0 `inductor2` |
@@ -32,108 +67,124 @@ tclsh blocks/tank/spiral_model.tcl                   # model + report (after any
 tclsh blocks/tank/check_geometry.tcl                 # GEOMETRY PASS / FAIL
 tclsh blocks/tank/layout/lvs_spiral.tcl              # LVS MATCH / MISMATCH
 tclsh tests/cases/tank_geometry_fault/run.tcl        # TEST PASS when every planted change is caught
-JOBS=2 make bench BLOCK=tank VIEW=tr CORNERS=signoff && make check BLOCK=tank CORNERS=signoff
+JOBS=2 make bench BLOCK=tank CORNERS=signoff VIEW=tr,beh [MODE=full]
+make check BLOCK=tank VIEW=tr,beh CORNERS=signoff
+tclsh blocks/tank/rp_table.tcl tt ss_hot           # Rp table (after the bench of those corners)
 ```
 
 ## Drawn geometry (layout/spiral_params.tcl)
-Square symmetric differential spiral on TopMetal2, 3 turns, width 12 um, space 3 um, outer 300 x 300 um
-(inner diameter 216 um), ports LA/LB at the bottom on 12 um TopMetal2 leads (12 um long). Crossings: ring i to
+Square symmetric differential spiral on TopMetal2, 4 turns, width 12 um, space 2.5 um, outer 380 x 380 um
+(inner diameter 269 um), ports LA/LB at the bottom on 12 um TopMetal2 leads (12 um long). Crossings: ring i to
 i+1 alternately at the top and bottom; a TopMetal2 jog joins left(i) to right(i+1), a TopMetal1 underpass with
-a 5x5 TopVia2 array at each end joins right(i) to left(i+1). IND marker 27/0 = coil + 6 um, bottom edge on the
-lead ends. Area 312 x 318 um = 0.099 mm^2.
+a 5x5 TopVia2 array at each end joins right(i) to left(i+1). **Patterned ground shield** (new in v2): Metal1
+strips 1.2 um wide at 3.0 um pitch over a 384 x 384 um square, perpendicular to the coil side above them (four
+triangles), each strip ending on one of two diagonal spines made of overlapping 4.2 um squares: one Metal1
+polygon (an X of spines with combs, no closed loop around the coil), 42 % Metal1 cover, labelled VSS at the
+lower-left spine end (the tank's VSS must be wired there). IND marker 27/0 = coil + 6 um, bottom edge on the
+lead ends: 392 x 398 um = 0.156 mm^2 per tank (two tanks, I and Q: 0.31 mm^2; v1 0.099 mm^2 each).
 
-- **DRC**: kit full KLayout deck (`run_drc.py --no_density`), 0 violations ("KLayout DRC Check Passed"),
-  on `build/tank/spiral.gds` (also 0 on the earlier 8 um / 250 um draft).
-- **LVS**: the kit deck extracts one device `inductor` (LA, LB, substrate) `w=12u s=3u d=216u nr_r=3`; it matches
-  the reference `L1 LA LB sub inductor w=12u s=3u d=216u nr_r=3` ("PASS (netlists match)").
-- **Geometry check**: drawn turns 3, 12 lines of 12.000 um, 8 gaps of 3.000 um, 300.000 x 300.000 um = model
-  (tolerance 0.005 um, the Magic grid). Planted faults (space 3.5, width 11, turns 2, outer 290) are all caught;
-  the unchanged drawing passes.
+- Size limit met on the way: a 400 um coil failed GFil.i (GatPoly:nofill <= 400 x 400 um; Magic writes the
+  nofill layers with the IND marker), hence 380 um (marker 392 x 398 um).
+- **DRC**: kit full KLayout deck (`run_drc.py --no_density`): 0 violations on `build/tank/spiral.gds` (v2,
+  with the shield; also 0 on the intermediate unshielded 4-turn 12/3/360 draft).
+- **LVS**: the kit deck extracts one device `inductor` (LA, LB, substrate) `w=12u s=2.5u d=269u nr_r=4`, which
+  matches the reference (`LVS MATCH`). The shield is a separate Metal1 net with no device; KLayout drops it
+  from the extracted netlist, so LVS does not check it -- `check_geometry.tcl` does.
+- **Geometry check**: drawn turns 4, 16 lines of 12.000 um, 12 gaps of 2.500 um, 380.000 x 380.000 um; shield
+  one Metal1 polygon, 31 probed strips of 1.200 um at 3.000 um pitch = model (tolerance 0.005 um).
+  `tests/cases/tank_geometry_fault/run.tcl`: TEST PASS -- planted space 3.0, width 11, turns 3, outer 370,
+  shield left out, strip width 1.5 are all caught; the unchanged drawing passes.
 
 ## Spiral model (spiral_report.md, from the kit's `libs.tech/parasitics/itf/sg13g2_typ.itf`)
-| | value |
-|---|---|
-| L (modified Wheeler, Mohan 1999) | 4.716 nH (differential L_eff at 2.44 GHz with the pi C's: 4.84 nH) |
-| R DC / R at 2.44 GHz (skin factor 2.0 on TM2, Yue-Wong) | 3.30 / 6.37 ohm (tc1 3.9e-3/K assumed) |
-| Cp (underpass overlap) | 9.3 fF |
-| Cox per port (TM2 at 11.63 um, series dielectric stack) | 59.5 fF |
-| Csub / Rsub per port (assumed 50 ohm cm, 50 um) | 39.5 fF / 1335 ohm |
-| **Q at 2.44 GHz (differential, model)** | **10.1** |
-| SRF (differential) | 15.9 GHz |
-| L cross-check: current sheet / monomial fit | 4.772 / 4.747 nH, spread 1.2 % of the model L |
+| | v2 (shielded) | same coil unshielded | v1 |
+|---|---|---|---|
+| L (modified Wheeler, Mohan 1999) | 10.38 nH | 10.38 nH | 4.72 nH |
+| L_eff differential at 2.44 GHz (with the pi C's) | 12.58 nH | 11.41 nH | 4.84 nH |
+| R at 2.44 GHz (skin factor 2.0 on TM2) | 10.53 ohm | 10.53 ohm | 6.37 ohm |
+| Cox per port | 116.8 fF to the shield | 100 fF to the substrate | 59.5 fF |
+| **Q at 2.44 GHz (differential, model)** | **12.45** | 9.49 | 10.1 |
+| spiral Rp = Q w L_eff | 2.40 kohm | 1.66 kohm | 0.75 kohm |
+| SRF (differential) | 5.8 GHz | 8.5 GHz | 15.9 GHz |
+| L cross-check spread (Wheeler / current sheet / monomial) | 1.0 % | | 1.2 % |
 
-Assumptions (not in the kit files): substrate 50 ohm cm with a 50 um effective depth; Al TCR 3.9e-3/K. The
-model ignores proximity effect and substrate eddy currents; an EM run would likely read Q 10-20 % lower.
+How the geometry was chosen (same model, scan over turns 3-6, width 8-24 um, space 2-4 um, outer 300-400 um):
+without a shield the best spiral Rp was ~1.7-1.8 kohm (4 turns, ~400 um, Q ~9), limited by the assumed
+substrate loss as much as the metal; more turns (5-6) raise L to 15-20 nH but Q drops to 6-7 and the SRF to
+5-6 GHz, with no C left for the LMV load. The shield removes the substrate term: 4 turns, 12/2.5 um, 380 um
+gives Q 12.45. Stacking TopMetal1 under TopMetal2 (brief suggestion) was not done: the crossings use TM1 as
+the underpass, so a stacked coil needs a Metal5 underpass (0.088 ohm/sq, 5x worse) and a new generator; at
+Q 12.5 with the substrate gone the gain would be ~+25 % in R only -- left as the next lever (open points).
+
+Assumptions (not in the kit files): metal TCR 3.9e-3/K (bulk Al); shield C taken as if solid (pessimistic);
+eddy loss in the shield strips and its L reduction (a few %, Yue & Wong 1998) neglected; proximity effect and
+substrate eddy currents not modelled (an EM run would likely read Q 10-20 % lower, i.e. tank Rp ~10-15 %
+lower). The unshielded column uses the v1 substrate assumption (50 ohm cm, 50 um effective depth).
 
 ## Circuit
-- Varactor, per side: cap_cmim 40x40 um (~2.4 pF) from LO to the gate; rppd 0.5x40 um (~20 kohm) holds the gate
-  at VSS; PMOS with S = D = n-well = VTUNE, 32 cells w=4u l=0.25u ng=2 `rfmode=1`. C-V at 2.44 GHz (tt):
-  231 fF / Q 49 at VTUNE 0, 542 fF / Q 60 at 1.2 V, Q 12 in the transition (0.4 V).
-  Why `rfmode=1` and many small cells: the quasi-static PSP (rfmode 0) gives Q > 6000 (no gate/well/channel
-  resistance: not believable); the kit's RF description gives Q < 5 for one big w=64u l=0.5u ng=32 device.
-- Bank: bit k = 2 x cap_cmim (sides 8 / 11.3 / 16 um) around an NMOS series switch (3 / 6 / 12 cells of
-  w=4u l=0.13u ng=2, `rfmode=1`), 1 um pull-downs. Differential LSB ~24 fF nominal.
-- Fixed cap_cmim 17.2 x 17.2 um (~0.44 pF) across LO_P/LO_N sets the band centre (for 200 fF LMV load per side).
+- Varactor, per side: cap_cmim 24x24 um (~0.86 pF) from LO to the gate; rppd 0.5x160 um holds the gate at
+  VSS; PMOS with S = D = n-well = VTUNE, 11 cells w=4u l=0.25u ng=2 `rfmode=1`. Measured alone (tt, 2.44 GHz):
+  79 fF / Q 39 at VTUNE 0, 120 fF / Q 14 at 0.4 V (C-V transition), 151 fF / Q 31 at 0.6 V, 159 fF / Q 59 at
+  1.2 V. The v1 bias resistor length (40 um) set the Q at Cmin to 18 with the smaller varactor; 160 um raised
+  the tank Rp by ~9 % at tt.
+- Bank: bit k = 2 x cap_cmim (sides 4.2 / 5.9 / 8.4 um) around an NMOS series switch (2 / 4 / 7 cells of
+  w=4u l=0.13u ng=2, `rfmode=1`), 1 um pull-downs. Bit 2 on: 53.6 fF diff Q 52 (Q 23 with 3 cells; widened
+  because the bank was costing ~5 % of Rp at the high codes); off 9.9 fF. Bit 0 on 13.6 fF Q 61.
+- Fixed cap_cmim 8.3 x 8.3 um (~0.10 pF) across LO_P/LO_N sets the band centre for 240 fF LMV load per side;
+  10 fF more per side lowers the band by ~0.7 % (~18 MHz): re-centre XCfix if the LMV load changes.
 
-Q budget at 2.44 GHz, tt, code 3, VTUNE 0.6 V (each part alone, differential parallel R):
-spiral 758 ohm (Q 10.1), varactor pair 8.76 kohm (Q 28), bank 11.1 kohm (Q 28), fixed MIM 290 kohm
--> tank Rp ~657 ohm, measured 662 ohm / Q 9.0 on the bench (short form, tt). The spiral sets the tank Q;
-the varactor Q dips to ~12 in its C-V transition, which is where the full form's tt point (Q 8.4) sits.
+Loss budget at tt near 2440 MHz: spiral alone 2.40 kohm (Q 12.45); tank measured 2.20 kohm -> varactor +
+bank + MIMs together ~26 kohm in parallel (the beh view's r_par). The spiral sets the tank Q.
 
-## Bench `tank_tb_tune` (AC: f where Im Y_diff = 0; LMV load 200 fF per side, see below)
-Sign-off form, `JOBS=2 make bench BLOCK=tank VIEW=tr CORNERS=signoff MODE=full` (8 codes x 7 VTUNE points,
-1 MHz grid, plus a 60 ns transient), then `make check BLOCK=tank VIEW=tr,beh CORNERS=signoff`:
-**88 pass, 0 fail** (tr and beh, 11 corners). Transistor view:
+## Bench `tank_tb_tune` (AC: f where Im Y_diff = 0; LMV load 240 fF per side)
+v2 changes: `c_lmv` 200 -> 240 fF per side (the LMV designer's measured load; ideal lossless C: the cell's
+loss is not in q_tank / rp_diff_ohm); the full form's negative conductance now limits at +-0.24 mA (the LMV
+current per path) with the same -2.4 mS small-signal value, so `vpk_tran_code3_v` is the swing an ideal
+0.24 mA cell would reach on this tank.
+Sign-off, `JOBS=2 make bench BLOCK=tank CORNERS=signoff VIEW=tr,beh MODE=full` then
+`make check BLOCK=tank VIEW=tr,beh CORNERS=signoff`: **88 pass, 0 fail** (tr and beh, 11 corners). Transistor view:
 
 | corner | fmin MHz | fmax MHz | overlap_min MHz | q_tank | q_band_min | Rp diff ohm | gm_cc_need mS | f tran / f AC code 3 (MHz) | vpk tran V |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2167.74 | 2742.02 | 78.09 | 8.39 | 8.39 | 617 | 3.24 | 2372.69 / 2372.25 | 0.31 |
-| ss_hot | 2093.16 | 2655.54 | 64.66 | 7.18 | 7.18 | 534 | 3.75 | 2306.22 / 2306.42 | 0.18 |
-| ff_cold | 2248.95 | 2834.74 | 94.05 | 12.06 | 10.61 | 881 | 2.27 | 2445.56 / 2444.27 | 0.48 |
-| ss_cold | 2100.41 | 2665.99 | 68.27 | 11.63 | 11.30 | 851 | 2.35 | 2328.20 / 2315.98 | 0.40 |
-| ff_hot | 2243.39 | 2826.02 | 89.89 | 7.63 | 7.21 | 567 | 3.53 | 2440.30 / 2441.26 | 0.25 |
-| sf_hot | 2161.62 | 2734.01 | 77.70 | 7.41 | 7.10 | 551 | 3.63 | 2365.72 / 2366.31 | 0.22 |
-| sf_cold | 2167.81 | 2743.33 | 81.37 | 11.75 | 10.50 | 866 | 2.31 | 2367.57 / 2365.90 | 0.44 |
-| fs_hot | 2166.40 | 2739.13 | 75.15 | 7.10 | 7.10 | 528 | 3.79 | 2376.99 / 2377.20 | 0.22 |
-| fs_cold | 2172.87 | 2749.14 | 79.11 | 11.59 | 10.50 | 846 | 2.36 | 2380.33 / 2375.96 | 0.44 |
-| tt_hot_lv | 2248.76 | 2830.47 | 87.50 | 7.70 | 7.11 | 571 | 3.50 | 2455.79 / 2456.09 | 0.25 |
-| tt_cold_hv | 2095.55 | 2661.70 | 70.40 | 11.83 | 10.57 | 864 | 2.31 | 2298.20 / 2296.08 | 0.41 |
+| tt | 2273.94 | 2617.44 | 77.12 | 13.70 | 12.33 | 2198 | 0.91 | 2403.62 / 2398.08 | 0.63 |
+| ss_hot | 2227.10 | 2576.50 | 68.26 | 11.63 | 10.46 | 1882 | 1.06 | 2367.17 / 2363.30 | 0.50 |
+| ff_cold | 2323.15 | 2659.10 | 86.78 | 16.16 | 16.02 | 2582 | 0.77 | 2444.68 / 2435.15 | 0.85 |
+| ss_cold | 2229.80 | 2583.04 | 71.54 | 16.93 | 16.67 | 2705 | 0.74 | 2390.21 / 2368.72 | 0.81 |
+| ff_hot | 2321.34 | 2653.72 | 83.29 | 10.93 | 10.73 | 1767 | 1.13 | 2433.72 / 2434.48 | 0.54 |
+| sf_hot | 2270.29 | 2612.26 | 76.74 | 11.55 | 10.56 | 1866 | 1.07 | 2395.32 / 2394.39 | 0.52 |
+| sf_cold | 2272.44 | 2618.06 | 79.99 | 18.19 | 15.97 | 2906 | 0.69 | 2403.93 / 2392.18 | 0.83 |
+| fs_hot | 2274.46 | 2615.77 | 74.54 | 11.25 | 10.36 | 1811 | 1.10 | 2405.84 / 2402.91 | 0.52 |
+| fs_cold | 2276.83 | 2621.96 | 78.02 | 18.24 | 15.99 | 2917 | 0.69 | 2416.83 / 2400.07 | 0.83 |
+| tt_hot_lv | 2325.68 | 2656.28 | 81.29 | 11.29 | 10.44 | 1818 | 1.10 | 2447.44 / 2445.35 | 0.54 |
+| tt_cold_hv | 2225.57 | 2580.28 | 73.47 | 15.98 | 15.80 | 2564 | 0.78 | 2366.09 / 2352.78 | 0.80 |
 
-Limits: fmin <= 2400, fmax >= 2483.5, overlap >= 0, q_tank >= 6. Margins: worst fmax 2655 MHz (+172 MHz,
-the +10 % MIM corner), worst fmin 2249 MHz (-151 MHz, the -10 % MIM corner), smallest overlap 65 MHz, worst
-q_tank 7.10 and worst Q of any in-band point (q_band_min) 7.10 (hot corners: the assumed metal TCR). The MIM
-corner moves f by about +-4 %; temperature and MOS corners by < 0.5 %. The short form (3 VTUNE points) gives
-the same fmin/fmax/overlap within 1 MHz (the tuning is monotonic); its q_tank is taken at a different point
-(e.g. tt 9.03 at 2429 MHz). Per code at tt, VTUNE 1.2 .. 0 V (short form): code 0 2541-2742, 1 2476-2661,
-2 2416-2587, 3 2359-2518, 4 2307-2455, 5 2258-2396, 6 2211-2341, 7 2168-2290 MHz: ~60 MHz steps,
-130-200 MHz of varactor range per code.
-Transient: code 3, VTUNE = VDD/2, bench tanh negative conductance (-2.4 mS diff small-signal), kicked;
-frequency over 30 periods after 100. It agrees with the AC point within 0.06 %, except ss_cold (+0.5 %) where
-the larger swing drives the varactor over its C-V transition. The amplitude is set by the bench element.
+Limits: fmin <= 2400, fmax >= 2483.5, overlap >= 0, q_tank >= 6. Margins: worst fmin 2325.7 MHz (tt_hot_lv,
+-74 MHz), worst fmax 2576.5 MHz (ss_hot, +93 MHz), smallest overlap 68 MHz, worst q_tank 10.9 (ff_hot). The
+MIM corner moves f by about +-1.6 % now (v1 +-4 %): the spiral's C (not a MIM) is a larger share of the total.
+Per code at tt, VTUNE 1.2 .. 0 V (short form): code 0 2482-2617, 1 2449-2579, 2 2418-2543, 3 2388-2508,
+4 2354-2470, 5 2327-2437, 6 2300-2407, 7 2274-2377 MHz: ~30 MHz steps, ~105-135 MHz of varactor range per code.
+Transient: code 3, VTUNE = VDD/2, tanh negative conductance (+-0.24 mA), kicked; f over 30 periods after 100:
+-0.03 to +0.91 % from the AC point (largest at the cold corners) (the 0.5-0.85 V swing drives the varactor over its C-V transition).
 
-Behavioural view, same command (`VIEW=beh`): all rows pass; tt 2159.9 / 2741.3 / 78.7 / q 8.68 (tr 2167.7 /
-2742.0 / 78.1 / 8.39); worst fmax 2624.6 (ss_hot), worst fmin 2272.5 (ff_cold), worst Q 7.21. The beh view
-follows the MIM corner (cap_carea) and the metal TCR, not the MOS corners; its MIM-corner swing is about 1 %
-larger than tr because its varactor C scales with cap_carea too.
+Behavioural view (`VIEW=beh`, same command): all rows pass; tt 2271.3 / 2618.7 / 77.4 / q 11.2 / Rp 2184
+(tr 2273.9 / 2617.4 / 77.1 / 13.7 / 2198). Worst fmin 2358.3 (ff_cold), worst fmax 2540.6 (ss_hot), worst
+q_tank 9.25. The beh view follows the MIM corner (cap_carea) and the metal TCR, not the MOS corners; its
+MIM-corner swing is larger than tr (all its C scale with cap_carea, while the spiral's C does not). Its q_tank
+reads lower than tr at the same Rp because tr's L_eff falls with f (the spiral's own C steepens dB/df).
 
-LMV load: `c_lmv` = 200 fF per side in the bench, estimated from `blocks/lmv/lmv.spice` device sizes in ngspice
-at 2.44 GHz (tt): Cdd NMOS 50u/0.13 31 fF + Cdd PMOS 60u/0.13 33 fF + Cgg of the opposite NMOS 54 fF and PMOS
-66 fF (through the ~1.9 pF coupling caps) + wiring. The fixed MIM (XCfix) is sized for it; 10 fF more per
-side lowers the band by ~0.5 % (~12 MHz). Re-centre XCfix if the LMV cell changes.
-
-## Start-up margin for the LMV cell
-Tank parallel loss Rp (diff) at the in-band point: 528-571 ohm at the hot corners, 617 ohm tt (full form),
-845-881 ohm cold. A cross-coupled pair gives -2/gm across the tank, so start-up needs gm_n + gm_p >= 2/Rp =
-**3.8 mS worst (fs_hot), 3.2 mS tt** for a complementary N+P quad (gm_n >= 3.8 mS for an NMOS-only pair); the
-bench prints it as `gm_cc_need_ms`. The LMV cell header (blocks/lmv/lmv.spice) states ~3 mS per device, i.e.
-gm_n + gm_p ~ 6 mS: margin ~1.6x at the worst corner, ~1.9x at tt (from their stated figure, not simulated here).
-Swing: current-limited V = (4/pi) I Rp; with 0.25 mA commutated per tank, Rp 528 ohm gives 0.17 V (0.34 V at
-0.5 mA), which is tight against lmv_amp >= 0.4 V. Raising L (Rp = Q w L) is the lever: spec/hand_analysis.md
-planned 6.9 nH; the tank brief asked 3-5 nH, so the spiral stays at 4.8 nH until the lead decides.
+## Start-up and swing for the LMV cell
+Tank Rp at the in-band point: 1767-1882 ohm at the hot corners, 2198 tt, 2564-2917 cold -> start-up needs
+gm_n + gm_p >= 2/Rp = **1.13 mS worst (ff_hot)**, 0.91 mS tt (v1: 3.8 / 3.2 mS). Swing with an ideal 0.24 mA
+cell: 0.50 V worst (ss_hot), 0.63 V tt (bench transient, above). The cell's own loading comes on top (see
+"Rp for the LMV cell").
 
 ## Open points
-- Only the spiral is laid out (DRC/LVS clean); the varactor cells, bank and fixed MIM are not drawn yet, so
+- Only the spiral is laid out (DRC/LVS clean); the varactor cells, bank and fixed MIM are not drawn, so
   `make layout/drc/lvs BLOCK=tank` (which wants `layout/tank.tcl` for the whole block) is not served.
-- Substrate resistivity and metal TCR are assumptions; no EM cross-check of the spiral is available here.
-- Frequency finding is small-signal (plus one transient point); with the real LMV swing (> 0.4 V) the varactor
-  is driven over its C-V transition and the average C shifts a few MHz.
+- Shield: its C is modelled as a solid plate and its eddy loss neglected; LVS does not see it (geometry check
+  does). No EM cross-check is available here; Q 12.45 is a lumped-model figure (proximity effect, substrate
+  eddy currents and shield eddy loss not modelled: expect 10-20 % lower).
+- Next lever if more Rp is needed: TopMetal1 stacked under TopMetal2 on the coil (R -30..-40 % on the rings;
+  needs a Metal5 underpass or a TM2-only crossing scheme), or a thicker-metal option if the lead has one.
+- Metal TCR (hot corners lose ~20 % of Rp) is an assumption.
+- Frequency finding is small-signal plus one transient point; the transient shows the large LMV swing pulls
+  the frequency up by up to ~1 % (varactor over its C-V transition), inside the 68 MHz overlap / 74 MHz margin.
