@@ -9,21 +9,23 @@
 *   idc + gm * vk * tanh(vgs_ac / vk): tanh compression gives IIP3 (A_IIP3 at the gate = 2 vk).
 *   Bias: IREF sinks into an ideal resistor rref (0.43 V at 10 uA, like the diode), filtered to vbias_rf by
 *   rfilt/cdec as in the transistor view; idc and gm scale with IREF; EN = 0 drops the IREF node, idc and gm.
-* Values fitted to the transistor view at tt (README, "behavioural fit"): r1 is the device value; rb0/rb1/rb2
-*   are the trim branches incl. switch Ron (~450/225/112 ohm) x 1.1 and ct0/ct1/ct2 the trim caps x 0.92 (the
-*   off switches' junction capacitance keeps part of a branch active in the transistor view); r2 = 170 ohm
-*   (device 128 ohm), c1 = 0.50 pF, c2 = 0.49 pF (device 0.59 pF), gate loads cgi = 0.172 pF, cgq = 0.14 pF and
-*   an effective R2 temperature coefficient tcr2 = 400 ppm/K (device rppd 170 ppm/K; it stands in for the MOS
-*   gate-capacitance and contact-resistance drift with temperature) absorb what the ideal network leaves out
-*   (decap impedance, switch and gate parasitics, Cgs divider), fitted so that amp_err_db and phase_err_deg
-*   agree with the transistor view at tt, ss_hot and ff_cold (gaps in README);
-*   gm0 = 5.35 mS and idc0 = 0.269 mA at 10 uA; vk = 0.17 V (tanh; IIP3 ~ +1.6 dBm at -30 dBm vs ~0 dBm tr).
+* Values fitted to the transistor view (v2 network, README "behavioural fit") by a coordinate-descent fit of the
+*   mid/edge-band I/Q ratio and phase of all 8 codes, |I_I|/V(RFIN) and the input admittance at tt, ss_hot and
+*   ff_cold: r1 = 171.5 ohm is the device value; r2 = 307 ohm (device 230 ohm + trim branches at mid code,
+*   effective), rb0/rb1/rb2 = 3556/1733/858 ohm are the trim branches incl. switch Ron; ct0/ct1/ct2 =
+*   34/71.5/143 fF the trim caps (device ~40/79/157 fF; the off switches' junction capacitance keeps part of a
+*   branch active in the transistor view); c1 = 0.265 pF, c2 = 0.282 pF (devices 0.30 / 0.34 pF), gate loads
+*   cgi = 0.174 pF, cgq = 0.142 pF, and an effective R2 temperature coefficient tcr2 = 600 ppm/K (device rppd
+*   170 ppm/K; it stands in for the MOS gate-capacitance and contact-resistance drift with temperature) absorb
+*   what the ideal network leaves out (decap impedance, switch and gate parasitics, Cgs divider);
+*   gm0 = 5.546 mS and idc0 = 0.269 mA at 10 uA, gm temperature coefficient tcgm = -1.2e-3 /K (fitted: it lumps
+*   the MOS corner and temperature change of the gate gain); vk = 0.17 V (tanh; IIP3 ~ +1.6 dBm at -30 dBm).
 *   No noise (nf_db is measured in the transistor view only).
 .subckt qlna_beh RFIN OUT_I OUT_Q IREF EN TRIM2 TRIM1 TRIM0 VDD VSS
 .param rsc='rsh_rppd/260.0' csc='cap_carea/1.5e-15'
-.param r1=95.3 r2=170 rb0=2170 rb1=1090 rb2=547 c1=0.50p c2=0.49p ct0=55.7f ct1=111f ct2=221f cgi=0.172p cgq=0.14p
+.param r1=171.5 r2=307 rb0=3556 rb1=1733 rb2=858.5 c1=0.265p c2=0.282p ct0=34.0f ct1=71.5f ct2=143.3f cgi=0.174p cgq=0.142p
 .param rbias=10.3k rfilt=20.45k cdec=7.36p rref=43k
-.param gm0=5.35m idc0=0.269m vk=0.17 tcr=170e-6 tcr2=4e-4
+.param gm0=5.546m idc0=0.269m vk=0.17 tcr=170e-6 tcr2=0.0006 tcgm=1.2e-3
 * ---- quadrature RC network (ideal R/C scaled to the corner)
 R1 RFIN gate_i R={r1*rsc} tc1={tcr}
 C1 gate_i VSS {c1*csc}
@@ -44,6 +46,6 @@ RF IREF vbias_rf {rfilt}
 CD vbias_rf VSS {cdec*csc}
 RB RFIN vbias_rf {rbias}
 * ---- drain currents: bias current and gm scale with IREF (v(IREF)/rref = IREF when enabled)
-BI OUT_I VSS I='0.5*(1+tanh(20*(v(EN,VSS)-0.55))) * (v(IREF,VSS)/rref/10u) * (idc0 + gm0*(1-0.45e-3*(temper-27))*vk*tanh(v(gate_i,vbias_rf)/vk))'
-BQ OUT_Q VSS I='0.5*(1+tanh(20*(v(EN,VSS)-0.55))) * (v(IREF,VSS)/rref/10u) * (idc0 + gm0*(1-0.45e-3*(temper-27))*vk*tanh(v(gate_q,vbias_rf)/vk))'
+BI OUT_I VSS I='0.5*(1+tanh(20*(v(EN,VSS)-0.55))) * (v(IREF,VSS)/rref/10u) * (idc0 + gm0*(1-tcgm*(temper-27))*vk*tanh(v(gate_i,vbias_rf)/vk))'
+BQ OUT_Q VSS I='0.5*(1+tanh(20*(v(EN,VSS)-0.55))) * (v(IREF,VSS)/rref/10u) * (idc0 + gm0*(1-tcgm*(temper-27))*vk*tanh(v(gate_q,vbias_rf)/vk))'
 .ends qlna_beh

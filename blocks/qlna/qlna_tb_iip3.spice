@@ -2,7 +2,7 @@
 * BENCH: two -50 dBm tones at 2440/2441 MHz from the 50 ohm port; IIP3 of the I drain current (IM3 at 2439/2442 MHz)
 * VIEWS: tr beh pex
 *
-* Fixture: as qlna_tb_iq.spice (50 ohm source -> 3.3 nH series L -> RFIN) but DC-coupled: the source's DC level
+* Fixture: as qlna_tb_iq.spice (50 ohm source -> 4.9 nH series L -> RFIN, 0.31 pF RFIN to ground) but DC-coupled: the source's DC level
 * VBIN is set to the block's own bias (vbias_rf, two op iterations) so no DC current flows and no slow
 * DC-block x bias-resistor mode (~1 us) is excited by the tone start. Drains held at 0.40 V; IREF 10 uA; EN = VDD.
 * The trim code is found first as in qlna_tb_iq (8-point AC sweep over the band) and kept for the transient.
@@ -16,8 +16,9 @@
 * (ngspice "linearize" + "fft" was tried first: it left a -52 dBc skirt beside each tone even on a linear RC
 * test circuit, so it is not used; the direct DFT reads -125 dBc on the same circuit.)
 * IIP3 = P_in + (P_fund - P_IM3) / 2 (dB), worse of the two IM3 products, mean of the two fundamentals.
-* Numerical floor: the IM3 bins read ~6e-11 A (-97 dBc) at -50 dBm (tt), the same order as the device's true
-* IM3 there (~4e-11 A: IIP3 ~ +0.7 dBm from the -30/-25 dBm tones with slope 3.3). So iip3_dbm at the
+* Numerical floor: the IM3 bins read ~6-9e-11 A (~-96 dBc) at -50 dBm (tt), the same order as the device's true
+* IM3 there (v1 figures: ~4e-11 A, IIP3 ~ +0.7 dBm from the -30/-25 dBm tones with slope 3.3; the v2 L-section
+* fixture adds ~2.7 dB of passive gain ahead of the gates, so the port-referred IIP3 is ~2.7 dB lower). So iip3_dbm at the
 * specified -50 dBm is floor-limited, i.e. a LOWER BOUND of the real IIP3 (an adaptive step read -75 dBc; a
 * finer fixed step costs 2x time). The full form adds -30 and -25 dBm tones: iip3_m30_dbm, iip3_m25_dbm and
 * im3_slope (~3 = weakly nonlinear region) give the real figure.
@@ -34,7 +35,8 @@ VTONE1 src tone2 DC 0 AC 1 SIN(0 2m 2440e6 0 0 0)
 VTONE2 tone2 src_dc DC 0 SIN(0 2m 2441e6 0 0 0)
 VBIN src_dc 0 DC 0.43
 RSRC src port 50
-LMATCH port rfin 3.3n
+LMATCH port rfin 4.9n
+CSH rfin 0 0.31p
 * breakpoints at both ends of the DFT window (no effect on the circuit)
 VBRK brk 0 PWL(0 0 31.25n 0 1.03125u 1 1.04u 1)
 RBRK brk 0 1k

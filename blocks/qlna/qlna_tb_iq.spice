@@ -3,14 +3,16 @@
 * VIEWS: tr beh pex
 * MC: yes
 *
-* Fixture (external, not part of the block): 50 ohm source -> 100 pF DC block -> series L_match -> RFIN.
-* L_match = 3.3 nH resonates the -j50 ohm of Zin = (R + 1/sC)/2 at ~2.44 GHz (stated matching fixture, one
-* value for every corner and code). The drains are held at 0.40 V by ideal DC sources (the LMV tail they feed
+* Fixture (external, not part of the block): 50 ohm source -> 100 pF DC block -> series L_match 4.9 nH ->
+* RFIN, with C_shunt 0.31 pF from RFIN to ground: an L-section that transforms 50 ohm up to the network's
+* parallel input resistance (~190 ohm: Zin ~ (R + 1/sC)/2 with R ~ 200 ohm, i.e. ~100 - j90 ohm), so the
+* pin swing is ~sqrt(190/50) x the port swing (passive voltage gain ahead of the gates; lower NF too).
+* One fixed fixture for every corner and code (chosen for worst |S11| ~ -18.5 dB over the ci corners). The drains are held at 0.40 V by ideal DC sources (the LMV tail they feed
 * in the chain); their AC currents are the short-circuit output currents. IREF = 10 uA ideal source, EN = VDD.
 * Trim search: every code 0..7 (TRIM2..0) is swept over the band; the code with the smallest worst-case
 * |I/Q amplitude error| is kept (what a calibration comparing the I and Q amplitudes would select) and every
 * figure is then measured at that code. INFO lines give each code's mid-band I/Q ratio and phase.
-* gm_ms = |I(OUT_I)| / |V(port)| at 2440 MHz (port = the 50 ohm reference plane before L_match).
+* gm_ms = |I(OUT_I)| / |V(port)| at 2440 MHz (port = the 50 ohm reference plane before the fixture).
 * s11 = 2 V(port)/V(src) - 1 (source EMF 1 V, 50 ohm).
 * nf_db: .noise of the I drain current (via a 1 V/A CCVS) referred to the source EMF:
 *   NF = inoise^2 / (4 k T 50 ohm), T = simulation temperature (the 50 ohm resistor's own noise).
@@ -27,7 +29,8 @@ VSS vss 0 0
 VSRC src 0 DC 0 AC 1
 RSRC src port 50
 CBLK port rf_l 100p
-LMATCH rf_l rfin 3.3n
+LMATCH rf_l rfin 4.9n
+CSH rfin 0 0.31p
 * ---- bias and control
 IREF 0 iref 10u
 VEN en 0 @VDD@

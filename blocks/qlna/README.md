@@ -12,11 +12,11 @@ benches `qlna_tb_iq.spice` (I/Q error, gm, S11, NF, current, trim search; `* MC:
 
 | pin | what |
 |---|---|
-| RFIN | RF input. DC sits at the bias voltage (~0.43 V), so AC-couple it or drive it at that level. The 50 ohm match is an external series inductor (see "Matching fixture"). |
+| RFIN | RF input. DC sits at the bias voltage (~0.43 V), so AC-couple it or drive it at that level. The 50 ohm match is an external L-section: series 4.9 nH, shunt 0.31 pF at RFIN (see "Matching fixture"). |
 | OUT_I, OUT_Q | drain currents of the I and Q devices. In the chain they feed the tails of the LMV cell's NMOS cross-coupled pairs. The benches hold them at 0.40 V. |
 | IREF | reference current in, 10 uA nominal. It is sunk into the NMOS bias diode. |
 | EN | 1 (VDD) = on. 0 = off: the diode node is pulled to VSS, and measured drain currents drop to 3 nA each. |
-| TRIM2..0 | 3-bit RC trim, code = 4*TRIM2 + 2*TRIM1 + TRIM0. A higher code gives a larger RC, so a lower quadrature frequency. Each step moves the I/Q amplitude ratio by about 0.55 dB, over a 3.8 dB span. |
+| TRIM2..0 | 3-bit RC trim, code = 4*TRIM2 + 2*TRIM1 + TRIM0. A higher code gives a larger RC, so a lower quadrature frequency. Each step moves the I/Q amplitude ratio by about 0.58 dB, over a 4.0 dB span. |
 | VDD, VSS | supply. VDD only feeds the EN and TRIM inverters; the LNA current enters at OUT_I/OUT_Q. |
 
 **Deviation from the brief's suggested pins:** the trim has 3 bits (TRIM2 added), not 2. Why:
@@ -26,7 +26,7 @@ benches `qlna_tb_iq.spice` (I/Q error, gm, S11, NF, current, trim search; `* MC:
 - It failed the mismatch MC: amp_err_db:max = 0.87 dB over 5 samples.
 - Mismatch alone moves the I/Q ratio by up to 0.9 dB at tt. That lands in the 1.7 dB gap between two codes.
 - Four levels cannot cover both the +-1.85 dB R/C corner shift and the MC spread with a residual under 0.6 dB.
-- With 3 bits and uniform 0.55 dB steps, MC amp_err_db:max = 0.36 dB.
+- With 3 bits and uniform ~0.55 dB steps, MC amp_err_db:max = 0.36 dB (v1) / 0.44 dB (v2, this version).
 
 The chain netlist (rx) needs the extra pin.
 
@@ -36,6 +36,7 @@ The chain netlist (rx) needs the extra pin.
 - **Q path (high pass):** RFIN -> C2 -> gate_q, with R2 from gate_q to vbias_rf (decoupled).
 - **Phase:** with R1*C1 = R2*(C2+Cgs), the two drain currents are 90 deg apart at every frequency.
 - **Amplitude:** the I/Q ratio is 1/(w*R2*C2), so it is 0 dB at 1/(2*pi*R2*C2), about 2.44 GHz. Over 2400-2483.5 MHz the ratio moves only +-0.15 dB.
+- **Gate capacitance:** Cgs+Cgd of the 140 um devices is ~0.15-0.17 pF. On the I side it is part of C1 (XC1 is what is left). On the Q side it is a divider C2/(C2+Cgs): C2 alone sets the amplitude ratio, C2+Cgs the phase, so R1*C1 = R2*(C2+Cgs).
 - **What the trim adjusts:**
   - The amplitude ratio depends only on R2*C2. So the precise trim is on R2: three binary-weighted rppd branches in parallel with R2, each switched to vbias_rf by an NMOS driven by the inverted bit. A bit = 1 removes conductance.
   - I-side binary-weighted cap_cmim switched to VSS follow the same bits, so R1*C1 tracks and the phase stays within about 1 deg at every code.
@@ -45,66 +46,102 @@ The chain netlist (rx) needs the extra pin.
   - gate_q is biased through R2. gate_i is biased through R1 and XRB (10 kohm, RFIN to vbias_rf).
   - No ideal elements are used.
 
-Key sizes and their reasons are in the header of `qlna.spice`:
+Key sizes and their reasons are in the header of `qlna.spice` (v2 = this version; v1 = the first version, R ~ 100 ohm):
 
 | device | size | value | why |
 |---|---|---|---|
-| XMI, XMQ | sg13_lv_nmos 140u/0.13u, ng=28 | 0.269 mA each at tt, Vgs 0.43 V, gm ~5.5 mS | weak/moderate inversion for gm per current; Vdsat ~0.1 V = one overdrive |
-| XR1 | rppd w=8u l=2.665u | 95 ohm | I-side series R; wide for matching |
-| XR2 | rppd w=8u l=3.665u | 128 ohm, in parallel with the trim branches | Q-side R; it also sees the 9 ohm of XCD |
-| XC1, XC2 | cap_cmim 19.75u x 19.75u | 0.59 pF | C0 >> Cgs |
-| XCT0..2 | cap_cmim 6.3 / 8.91 / 12.6 um | 60 / 120 / 240 fF | binary-weighted; switched by NMOS W = 5 / 10 / 20 um to VSS |
-| XRT0..2 | rppd w=2u, l = 11.5 / 5.635 / 2.7 um | 1.5k / 0.77k / 0.39k | in series with NMOS switches W = 5 / 10 / 20 um (Ron ~450 / 225 / 112 ohm) |
-| XRB, XRF, XCD | rppd 10k, rppd 20k, cap_cmim 70 x 70 um | | bias feed and filter |
+| XMI, XMQ | sg13_lv_nmos 140u/0.13u, ng=28 | 0.269 mA each at tt, Vgs 0.43 V, gm ~5.5 mS | weak/moderate inversion for gm per current; Vdsat ~0.1 V = one overdrive (unchanged from v1) |
+| XR1 | rppd w=8u l=5.0u | ~171 ohm (v1: 95) | I-side series R; wide for matching |
+| XR2 | rppd w=8u l=6.83u | ~230 ohm (v1: 128), in parallel with the trim branches | Q-side R; it also sees the 9 ohm of XCD |
+| XC1 | cap_cmim 14.1u x 14.1u | ~0.30 pF (v1: 0.59) | plus Cgs/Cgd of XMI and the trim caps = the I-side C |
+| XC2 | cap_cmim 14.98u x 14.98u | ~0.34 pF (v1: 0.59) | R2*C2 = 1/(2 pi 2.44 GHz) at mid code |
+| XCT0..2 | cap_cmim 5.12 / 7.24 / 10.24 um | ~40 / 79 / 157 fF | binary-weighted (0.66x v1); switched by NMOS W = 3.3 / 6.6 / 13.2 um to VSS |
+| XRT0..2 | rppd w=2u, l = 18.63 / 9.13 / 4.375 um | ~2.4k / 1.2k / 0.6k | in series with NMOS switches W = 3.085 / 6.17 / 12.345 um (Ron ~730 / 365 / 180 ohm); 1.62x v1 = 1.8x impedance x 0.9 for ~8 % more trim span |
+| XRB, XRF, XCD | rppd 10k, rppd 20k, cap_cmim 70 x 70 um | | bias feed and filter (unchanged) |
+
+## v2: why the network impedance was raised (qlna_gm)
+
+v1 (R ~ 100 ohm, C0 0.59 pF, series-L match) gave gm_ms 4.48-4.79 mS against >= 5 mS at 0.27 mA per device.
+The current must not grow (it is the whole current-reuse stack current). Hand analysis:
+
+- The network input is Zin = (R + 1/(jwC))/2 per branch pair, i.e. R/2 - jR/2 at w0 = 1/RC. Its parallel
+  equivalent is Rp = R and a capacitance. The gate sees Vrfin/|1 + j w tau| of the pin voltage.
+- v1: Rp ~ 100 ohm, and the series L only cancels the reactance (Re Z = 50 ohm). Vrfin = 1.41 Vport, gate = Vport
+  x ~0.83 (Cgs), so gm_port ~ 0.83 x 5.5 mS.
+- With R raised by k and an L-section (series L from the port, shunt C at RFIN) matching 50 ohm to Rp, the pin
+  swing grows as sqrt(Rp/50): a passive voltage gain ahead of the gates, and the 50 ohm source noise is stepped up
+  with the signal, so NF falls too.
+- Limits: Cgs does not scale, so C2 + Cgs grows relative to C2 (w tau rises from ~1.9 to ~2.2, a loss), and the
+  match Q = sqrt(Rp/50 - 1) rises, so the band and the corner spread must stay inside S11 <= -10 dB with a fixed
+  fixture. A scripted sweep of the measured block admittance (three ci corners, eight codes) over L and C_shunt gave:
+
+| R scale | fixture | worst S11 (ci corners) | gm_ms tt / ss_hot / ff_cold |
+|---|---|---|---|
+| 1.0 (v1) | 3.3 nH series | -28.5 dB | 4.59 / 4.50 / 4.78 |
+| 1.0 (v1) | 3.1 nH + 0.27 pF | -14.0 dB | 5.62 / 5.53 / 5.82 |
+| 1.8 (v2) | 4.9 nH + 0.31 pF | -18.6 dB | 6.29 / 6.44 / 6.31 |
+| 1.8 (v2) | 4.7 nH + 0.36 pF | -15.2 dB | 6.64 / 6.81 / 6.67 |
+| 2.3 | 5.6 nH + 0.34 pF | -18.4 dB | 6.51 / 6.59 / 7.00 (trim range no longer centred; not used) |
+
+R x 1.8 with the -18.6 dB fixture was chosen: gm is ~1.26 x the limit at the corners, which covers the MC spread
+(gm follows the mirror current, std ~9 %), and S11 keeps ~8 dB of margin. R x 2.3 adds only ~4 % more gm.
+The block's measured input at 2440 MHz (tr, found code): tt 89 - j87 ohm (Rp 175 ohm // 0.37 pF), ss_hot
+89 - j91 ohm, ff_cold 90 - j83 ohm.
 
 ## Matching fixture (bench only, external to the block)
 
-50 ohm source -> 100 pF DC block -> **3.3 nH series inductor** -> RFIN.
+50 ohm source -> 100 pF DC block -> **4.9 nH series inductor** -> RFIN, with **0.31 pF from RFIN to ground**.
 
-- Zin of the network is (R + 1/sC)/2, about 50 - j50 ohm. The series L resonates the -j50.
-- The same fixture is used for every corner and trim code.
-- The iip3 bench drives RFIN DC-coupled at the block's own bias (no DC block), for the reason given in the bench header.
-- gm_ms is |I(OUT_I)| / |V(port)|, where the port is the 50 ohm reference plane before the inductor.
+- An L-section: the shunt C with the network's own parallel capacitance and the series L transform the ~166-183 ohm
+  parallel input resistance down to 50 ohm. The passive voltage gain (Vrfin/Vport ~ 1.9) is what lifts gm_ms.
+- The same fixture is used for every corner and trim code, and in both views.
+- In the chain the shunt 0.31 pF can be (part of) the RF pad and ESD capacitance; the chain designer has to account
+  for it (and the 4.9 nH) in the rx input match.
+- The iip3 bench drives RFIN DC-coupled at the block's own bias (no DC block), with the same L and shunt C, for the
+  reason given in the bench header.
+- gm_ms is |I(OUT_I)| / |V(port)|, where the port is the 50 ohm reference plane before the fixture.
 
 ## Measured figures
 
-These are ci-form runs, `make bench BLOCK=qlna VIEW=tr|beh CORNERS=ci MC=5`, values as printed into `build/results.csv`. Run them with `JOBS=2`.
-
-- The ci and full forms of the iq bench give identical figures: the worst points are the band edges, which both forms include.
-- The full form of the iip3 bench was run at tt only.
+These are ci-form runs, `JOBS=2 make bench BLOCK=qlna CORNERS=ci VIEW=tr,beh MC=ci` (5 MC samples), then
+`make agree BLOCK=qlna` and `make check BLOCK=qlna VIEW=tr,beh` (40 pass, 0 fail). Values as printed into
+`build/results.csv`.
 
 Transistor view:
 
 | metric | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
 | trim_code (iq) | 3 | 0 | 7 | |
-| amp_err_db | 0.415 | 0.161 | 0.338 | <= 0.6 PASS |
-| phase_err_deg | 1.17 | 0.51 | 0.044 | <= 3 PASS |
-| gm_ms | **4.59** | **4.48** | **4.79** | >= 5 **FAIL** |
-| gmq_ms (info) | 4.46 | 4.48 | 4.69 | |
-| s11_max_db | -34.8 | -30.2 | -28.5 | <= -10 PASS |
-| nf_db | 12.57 | 12.44 | 12.62 | <= 13 PASS |
-| iip3_dbm (-50 dBm tones; numerically floor-limited, see below) | -2.34 | -2.88 | -2.34 | >= -20 PASS |
-| idd_ma (both drains + VDD pin, IREF excluded) | 0.538 | 0.525 | 0.547 | |
+| amp_err_db | 0.374 | 0.232 | 0.262 | <= 0.6 PASS |
+| phase_err_deg | 0.64 | 1.31 | 1.05 | <= 3 PASS |
+| gm_ms | 6.29 | 6.44 | 6.32 | >= 5 PASS (v1: 4.59 / 4.48 / 4.79) |
+| gmq_ms (info) | 6.13 | 6.37 | 6.24 | |
+| s11_max_db | -19.2 | -18.9 | -20.3 | <= -10 PASS |
+| nf_db | 11.12 | 10.82 | 11.27 | <= 13 PASS (v1: 12.57 / 12.44 / 12.62) |
+| iip3_dbm (-50 dBm tones; numerically floor-limited, see below) | -2.35 | -3.59 | -2.36 | >= -20 PASS |
+| idd_ma (both drains + VDD pin, IREF excluded) | 0.538 | 0.525 | 0.547 | unchanged from v1 |
 
-Full-form iip3 at tt (tr):
+Full-form iip3 at tt (tr; the build deck run by hand with `set mode = full`, ngspice log read directly):
 
 | tone level | result |
 |---|---|
-| -50 dBm | iip3 -2.34 dBm |
-| -30 dBm | iip3 -0.12 dBm |
-| -25 dBm | iip3 -0.11 dBm |
+| -50 dBm | iip3 -2.35 dBm (floor-limited) |
+| -30 dBm | iip3 -1.83 dBm (v1: -0.12) |
+| -25 dBm | iip3 -1.82 dBm (v1: -0.11) |
 | IM3 slope, -30 to -25 dBm | 3.01 dB/dB |
+
+The ci and full forms of the iq bench give identical figures (band edges are in both); not re-run for v2.
 
 Monte Carlo (tr, tt mismatch, 5 samples, seeds base+0..4):
 
 | metric | range | mean / std |
 |---|---|---|
-| amp_err_db | 0.179 - **0.363** | PASS <= 0.6 |
-| phase_err_deg | 0.94 - 1.70 | |
+| amp_err_db | 0.195 - **0.439** | PASS <= 0.6 |
+| phase_err_deg | 0.24 - 1.27 | |
 | trim codes | 2 - 4 | |
-| gm_ms | 4.08 - 5.25 | mean 4.51 |
-| nf_db | 11.97 - 13.14 | |
+| gm_ms | **5.54** - 7.27 | mean 6.16, std 0.65 |
+| nf_db | 10.54 - 11.66 | |
+| s11_max_db | -20.9 - -18.0 | |
 | idd_ma | 0.497 - 0.627 | std 0.052 |
 
 Behavioural view:
@@ -112,62 +149,55 @@ Behavioural view:
 | metric | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | trim_code | 3 | 0 | 7 |
-| amp_err_db | 0.251 | 0.238 | 0.191 |
-| phase_err_deg | 1.51 | 0.50 | 0.75 |
-| gm_ms | 4.50 | 4.55 | 4.46 |
-| s11_max_db | -22.0 | -19.1 | -26.1 |
-| iip3_dbm | -1.27 | -1.29 | -1.23 |
+| amp_err_db | 0.346 | 0.370 | 0.189 |
+| phase_err_deg | 0.68 | 0.92 | 0.66 |
+| gm_ms | 6.44 | 6.45 | 6.47 |
+| s11_max_db | -19.6 | -17.5 | -22.7 |
+| iip3_dbm | -1.85 | -2.16 | -1.56 |
 
 Agreement of the behavioural view with the transistor view (`make agree`):
 
 | gap | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| amp_err_db | 0.165 | 0.077 | 0.147 | <= 0.2 PASS |
-| phase_err_deg | 0.34 | 0.01 | 0.71 | <= 1 PASS |
+| amp_err_db | 0.028 | 0.138 | 0.073 | <= 0.2 PASS |
+| phase_err_deg | 0.05 | 0.38 | 0.39 | <= 1 PASS |
 
 Behavioural fit:
 
 - The model is the ideal first-order RC network, with B-source drain currents of the form idc + gm*vk*tanh(v/vk).
 - R and C scale with the corner's `rsh_rppd` and `cap_carea`.
-- r2, c1, c2, the gate loads and an effective R2 temperature coefficient were fitted to the tr view at the three ci corners; the values are in the file header.
-- vk = 0.17 V: the tr view has IIP3 of about 0 dBm and the beh view +1.6 dBm at -30 dBm tones.
+- r2, c1, c2, the trim values, the gate loads, an effective R2 temperature coefficient and a gm temperature
+  coefficient were fitted by a coordinate-descent script to the tr view (I/Q ratio and phase of all 8 codes at
+  band edges and mid band, |I_I|/V(RFIN) and the input admittance, at the three ci corners). The values are in the
+  file header. The input admittance is matched to ~8 %, |I_I|/V(RFIN) to ~5 %.
+- vk = 0.17 V (unchanged).
 - The behavioural view has no noise.
 
 ## Open problems
 
-1. **qlna_gm fails: 4.48-4.79 mS against >= 5 mS.**
-   - Device gm is about 5.5 mS at 0.27 mA. The gate sees only ~0.83 of the port amplitude, because of the Cgs divider on the Q side and Cgs loading on the I side.
-   - gm scales with the current. A variant with W = 160u and mirror ratio 32 was checked on the earlier 2-bit version of the design: 0.31 mA per device (0.61 mA total) gave gm_ms 5.01 / 5.24 / 5.49 mS (tt / ss_hot / ff_cold).
-   - I kept 0.27 mA per device: 0.54 mA total, against hand.tcl's 0.50 mA stack inside the 0.75 mA chain limit.
-   - The same effect can be had by raising IREF to ~11.5 uA. It is the lead's choice between chain current and qlna_gm.
-2. **NF 12.4-12.6 dB at the corners**, passing the revised 13 dB limit.
-   - The MC maximum is 13.14 dB (one sample). The NF row applies to corners, not mc, but the margin is thin.
-   - Noise budget at tt (I-path output noise, A/rtHz; `.noise` contributions, measured on the 2-bit version at code 1):
-
-     | source | noise |
-     |---|---|
-     | XMI total | 8.0e-12 |
-     | of which channel | 6.8e-12 |
-     | of which induced gate | 4.2e-12 |
-     | XR1 | 3.0e-12 |
-     | 50 ohm source | 2.1e-12 |
-     | XR2 | 1.1e-12 |
-
-   - Only more gm helps.
+1. **qlna_gm now passes (6.29-6.44 mS, MC min 5.54 mS) -- but it rests on the fixture.** The gain comes from the
+   L-section's passive step-up (Vrfin/Vport ~ 1.9). The chain (rx) input match must realise the same transformation
+   (series ~4.9 nH, shunt ~0.31 pF incl. pad/ESD, to ~175 ohm // 0.37 pF at RFIN); a plain series-L match (3.3 nH) on the v2
+   block would give only ~3.9-4.1 mS with S11 ~ -8 dB. The off-chip shunt 0.31 pF is small; pad + ESD capacitance
+   may already be of this order, which then has to be counted into it.
+2. **NF 10.8-11.3 dB at the corners** (MC max 11.66 dB), ~1.5 dB better than v1 because the 50 ohm source noise is
+   stepped up with the signal while the R1/device noise is unchanged.
 3. **IIP3 at the specified -50 dBm is at the simulator's numerical floor.**
-   - IM3 reads about 6e-11 A (-97 dBc) with a fixed 15.26 ps step.
-   - The true IIP3 is about 0 dBm: -30 and -25 dBm tones give slope 3.0.
-   - So iip3_dbm (-2.3 to -2.9 dBm) reads low. It passes -20 with wide margin.
-   - Two approaches failed and are not used:
-     - ngspice `linearize` + `fft` left a -52 dBc leakage skirt even on a linear RC circuit. The bench uses a direct trapezoid DFT of the raw time points instead.
-     - The adaptive step left a -75 dBc floor.
+   - IM3 reads about 6-9e-11 A with a fixed 15.26 ps step.
+   - The true IIP3 is about -1.8 dBm at tt (full form, -30 / -25 dBm tones, slope 3.01). With the ~2.7 dB of passive
+     gain ahead of the gates it is ~1.7 dB lower than v1 (-0.1 dBm); it still passes -20 dBm widely.
+   - ngspice `linearize` + `fft` and the adaptive step were tried in v1 and are not used (see bench header).
    - Suggestion for the spec: define qlna_iip3 at -30 dBm tones, or accept a floor-limited lower bound.
 4. **Mirror mismatch.**
-   - The single-finger 5u x 0.13u diode gives idd_ma std 0.052 mA (~9 %) in MC, and gm follows it.
-   - A larger diode needs either more IREF at the same ratio, or a longer L. L = 0.26u was tried: it changes Vt so much (halo/short-channel) that the ratio collapsed (17 uA out), so it is not usable.
+   - The single-finger 5u x 0.13u diode gives idd_ma std 0.052 mA (~9 %) in MC, and gm follows it (MC gm 5.54-7.27).
+   - A larger diode needs either more IREF at the same ratio, or a longer L. L = 0.26u was tried: it changes Vt so
+     much (halo/short-channel) that the ratio collapsed (17 uA out), so it is not usable.
    - Suggestion: IREF 20 uA into a 2-finger diode, if the bias generator can afford it.
-5. **Drain voltage.** The benches hold the drains at 0.40 V, per the brief (0.3-0.5 V). hand.tcl assumes ~0.2 V for the QLNA drain in the stack. This was not simulated at 0.2 V. With Vdsat ~0.1 V the current should hold, but the mirror ratio will shift slightly.
-6. No layout or PEX yet. No signoff-corner run yet; only the ci set was run.
+5. **Drain voltage.** The benches hold the drains at 0.40 V, per the brief (0.3-0.5 V). hand.tcl assumes ~0.2 V for
+   the QLNA drain in the stack. This was not simulated at 0.2 V.
+6. **Trim range.** ss_hot lands on code 0 and ff_cold on code 7 (as in v1): the ci corners use the full range, with
+   ~0.2 dB to spare at each end. A sign-off corner beyond the ci set may need one more step.
+7. No layout or PEX yet. No signoff-corner run yet; only the ci set was run.
 
 ## Packages
 
