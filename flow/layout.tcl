@@ -84,16 +84,25 @@ proc do_layout {} {
     if {![regexp {LAYOUT-OK} $txt] || ![file exists $out/$b.gds]} {
         puts "LAYOUT FAIL $b: see $out/layout.log"; exit 2
     }
-    if {[regexp {bbox_internal (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $txt -> x1 y1 x2 y2]} {
-        set w [expr {($x2-$x1)*0.005}]; set h [expr {($y2-$y1)*0.005}]
+    global python
+    if {![catch {exec $python -c "import klayout.db as d; l=d.Layout(); l.read('$out/$b.gds'); b=l.top_cell().dbbox(); print(b.width(), b.height())"} wh]} {
+        lassign $wh w h
         puts [format "LAYOUT %s: %.1f um x %.1f um = %.4f mm^2" $b $w $h [expr {$w*$h*1e-6}]]
     }
     puts "LAYOUT OK $b -> $out/$b.gds ([secs $t0] s)"
 }
 
+# re-run the layout when the GDS is missing or older than the netlist, the generator or the flow
 proc need_gds {} {
-    global out b vedit
-    if {$vedit ne "" || ![file exists $out/$b.gds]} { do_layout }
+    global out b vedit netlist gen root
+    set g $out/$b.gds
+    set stale [expr {$vedit ne "" || ![file exists $g]}]
+    if {!$stale} {
+        set deps [concat [glob -nocomplain [file dirname $netlist]/*.spice] [list $gen] \
+                  [glob -nocomplain $root/flow/layout/*.tcl]]
+        foreach d $deps { if {[file mtime $d] > [file mtime $g]} { set stale 1; puts "LAYOUT stale ([file tail $d] is newer): re-running layout" ; break } }
+    }
+    if {$stale} { do_layout }
 }
 
 # ---------------------------------------------------------------- drc
@@ -112,8 +121,9 @@ proc do_drc {} {
     set counts {}
     foreach db $dbs {
         set fh [open $db]; set x [read $fh]; close $fh
-        foreach {- cat} [regexp -all -inline {<item>\s*(?:<tags>[^<]*</tags>\s*)?<category>'?([^<']+)'?</category>} $x] {
-            dict incr counts $cat
+        set i [string first "<items>" $x]
+        foreach chunk [lrange [split [string map [list <item> \x01] [string range $x $i end]] \x01] 1 end] {
+            if {[regexp {<category>'?([^<']+)'?</category>} $chunk -> cat]} { dict incr counts $cat }
         }
     }
     set total 0
@@ -121,7 +131,11 @@ proc do_drc {} {
     dict for {k v} $counts { incr total $v; puts "DRC $b rule $k: $v"; puts $fh "$k $v" }
     puts $fh "total $total"; close $fh
     puts "DRC $b: $total violations ([secs $t0] s, deck log $out/drc.log)"
-    if {$total > 0} { puts "DRC FAIL $b"; exit 1 }
+    if {$total == 0 && [regexp {Violated rules are : (.*)} $txt -> vr]} {
+        puts "DRC $b: deck reports violated rules $vr but the database count is 0 -- treated as FAIL"
+        set total -1
+    }
+    if {$total != 0} { puts "DRC FAIL $b"; exit 1 }
     puts "DRC PASS $b"
 }
 
@@ -130,16 +144,8 @@ proc write_lvs_netlist {fname} {
     global netlist b out
     set blk [nl::read_block $netlist $b]
     dict set blk name $b
-    # dummies placed by the generator are real devices (all terminals on the row body): add them
-    if {[file exists $out/mag/dummies.txt]} {
-        set fh [open $out/mag/dummies.txt]
-        foreach ln [split [read $fh] \n] {
-            if {[string trim $ln] eq ""} continue
-            lassign $ln name model nodes p
-            dict lappend blk devs [list $name $model $nodes $p]
-        }
-        close $fh
-    }
+    # dummies placed by the generator (all terminals on the row body) are purged by the deck's
+    # simplify step, so they are not added to the schematic side
     nl::write_cdl $blk $fname
     return $blk
 }
@@ -152,20 +158,30 @@ proc do_lvs {} {
     set blk [write_lvs_netlist $out/${b}_lvs.cdl]
     lassign [run $out/lvs.log $python $kit/libs.tech/klayout/tech/lvs/run_lvs.py --layout=$out/$b.gds \
         --netlist=$out/${b}_lvs.cdl --run_dir=$rd --topcell=$b --run_mode=flat] rc txt
-    set match [expr {[regexp -nocase {netlists match|congratulations} $txt] && ![regexp -nocase {don't match|do not match|mismatch} $txt]}]
+    set match [expr {[regexp {Netlists match} $txt] && ![regexp -nocase {netlists don't match|do not match|Comparison mode: FAIL} $txt] && $rc == 0}]
     # details from the LVS database
     set ndev [llength [dict get $blk devs]]
     set lines [list "LVS $b [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M UTC}]" \
-        "schematic: $out/${b}_lvs.cdl ($ndev devices incl. dummies, pins [dict get $blk pins])" \
+        "schematic: $out/${b}_lvs.cdl ($ndev devices, pins [dict get $blk pins])" \
         "layout:    $out/$b.gds" ]
     set ext [glob -nocomplain $rd/*.cir]
     if {[llength $ext]} {
         set fh [open [lindex $ext 0]]; set x [read $fh]; close $fh
         set nm [regexp -all -line {^M} $x]; set nr [regexp -all -line {^R} $x]; set nc [regexp -all -line {^C} $x]
         lappend lines "extracted: $nm MOS, $nr R, $nc C lines ([file tail [lindex $ext 0]])"
+        # label groups merged on one net = shorts between named nets
+        set sh [lsort -unique [regexp -all -inline {[A-Za-z0-9_/]+(?:\|[A-Za-z0-9_/]+)+} $x]]
+        if {[llength $sh]} { lappend lines "layout shorts (labels on one net): $sh" }
+        # nets per device count: a named net whose device-terminal count differs hints at an open
+        set sch [open $out/${b}_lvs.cdl]; set sx [read $sch]; close $sch
+        regsub -all {\n\+} $x " " x
+        foreach p [dict get $blk pins] {
+            set ns [regexp -all "\\s$p\\s" $sx]; set nl [regexp -all "\\s$p\\s" $x]
+            if {$nl == 0 && $ns > 0} { lappend lines "pin net $p: no device terminal in the layout ($ns in schematic)" }
+        }
     }
     foreach ln [split $txt \n] {
-        if {[regexp -nocase {match|mismatch|error|warning.*(net|pin|device|param)} $ln] && [string length $ln] < 300} {
+        if {[regexp -nocase {netlists (don't )?match|Comparison mode|ERROR|Errors|mismatch.*(net|pin|device|param)} $ln] && ![regexp {IGNORE_TOP_PORTS} $ln] && [string length $ln] < 300} {
             lappend lines "log: [string trim $ln]"
         }
     }
@@ -209,6 +225,7 @@ quit -noprompt"
     lassign [run $out/pex.log magic -dnull -noconsole -rcfile $magicrc $sc </dev/null] rc txt
     if {![file exists $pd/${b}_raw.spice]} { puts "PEX ERROR $b: no extracted netlist (see $out/pex.log)"; exit 2 }
     set fh [open $pd/${b}_raw.spice]; set x [read $fh]; close $fh
+    regsub -all {\n\+} $x " " x
     # wrapper: .subckt <b>_pex with the transistor view's pins in order
     if {![regexp -line {^\.subckt\s+\S+\s+(.*)$} $x -> xpins]} { puts "PEX ERROR: no .subckt in extraction"; exit 2 }
     set xp [regexp -all -inline {\S+} $xpins]
@@ -231,10 +248,21 @@ quit -noprompt"
     puts $fh "* ${b}_pex -- Magic RC extraction of build/layout/$b/$b.gds (generated by flow/layout.tcl pex, do not edit)"
     puts $fh "* pins as the transistor view: $pins"
     puts $fh "* $nX devices, $nR resistors, $nC capacitors (coupling included); kit model names"
-    puts $fh ".subckt ${b}_pex [join $pins]"
-    foreach p $extra { puts $fh "* extracted port $p is internal here" }
-    puts $fh [join $body \n]
-    puts $fh ".ends ${b}_pex"
+    if {$xp eq $pins} {
+        puts $fh ".subckt ${b}_pex [join $pins]"
+        puts $fh [join $body \n]
+        puts $fh ".ends ${b}_pex"
+    } else {
+        # extraction port order differs: keep it in an inner subckt and map the pins by name
+        puts $fh ".subckt ${b}_pex [join $pins]"
+        set xn {}
+        foreach p $xp { lappend xn [expr {[lsearch -exact $pins $p] >= 0 ? $p : "x_$p"}] }
+        puts $fh "Xrc [join $xn] ${b}_pex_rc"
+        puts $fh ".ends ${b}_pex"
+        puts $fh ".subckt ${b}_pex_rc [join $xp]"
+        puts $fh [join $body \n]
+        puts $fh ".ends ${b}_pex_rc"
+    }
     close $fh
     puts "PEX $b: $nX devices, $nR R, $nC C -> $pd/${b}_pex.spice ([secs $t0] s)"
 }

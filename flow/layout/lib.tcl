@@ -36,6 +36,9 @@ namespace eval lay {
     variable W4   80  ;# metal4 column width 0.40
     variable P4  180  ;# column pitch 0.90
     variable GAP 140  ;# device to device gap in a row
+    variable TSP  400 ;# track space inside a differential pair of nets, 2 um (0.4 um: 187 fF P-N coupling on
+                       ;# s1i_p in cfilt, 63 fF at 2 um; that C costs filter current, see track_plan)
+    variable TSPG 400 ;# track space between different net groups, 2 um (I-Q coupling, see track_plan)
 }
 
 proc lay::u {x} { variable U; expr {int(round($x*$U))} }
@@ -55,6 +58,15 @@ proc lay::set_netlist {blk} {
     }
 }
 
+# Netlist device names matching a glob pattern and model, in netlist order (for table rows that should
+# follow the netlist automatically, e.g. a trim DAC that may gain a bit).
+proc lay::devs_matching {pattern model} {
+    variable devs
+    set out {}
+    dict for {n d} $devs { if {[string match $pattern $n] && [lindex $d 0] eq $model} { lappend out $n } }
+    return $out
+}
+
 proc lay::begin {cell} {
     variable placed; variable rows; variable ycur; variable exits; variable xmax
     set placed {}; set rows {}; set ycur 0; set exits {}; set xmax 0
@@ -67,10 +79,13 @@ proc lay::begin {cell} {
 proc lay::mag_rects {cell} {
     set fh [open $cell.mag]; set txt [read $fh]; close $fh
     set r {}; set lay ""
+    # file units: lambda * magscale; this flow runs at 2 internal units per lambda (0.005 um)
+    set f 2.0
+    if {[regexp -line {^magscale (\d+) (\d+)} $txt -> ma mb]} { set f [expr {2.0*$ma/$mb}] }
     foreach ln [split $txt \n] {
         if {[regexp {^<< (\S+) >>} $ln -> lay]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $ln -> a b c d] && $lay ne "checkpaint"} {
-            dict lappend r $lay [list $a $b $c $d]
+            dict lappend r $lay [list [expr {int(round($a*$f))}] [expr {int(round($b*$f))}] [expr {int(round($c*$f))}] [expr {int(round($d*$f))}]]
         }
     }
     return $r
@@ -96,11 +111,17 @@ proc lay::gen {iname model gparams x y} {
     magic::gencell sg13g2::$model $iname {*}$gparams
     set new {}
     foreach c [cellname list allcells] { if {[lsearch -exact $before $c] < 0} { lappend new $c } }
-    set cell [lindex $new 0]
-    # write the generated cell so its geometry can be read back (build/ only)
-    set cwd [pwd]
-    writeall force $cell
-    set r [mag_rects $cell]
+    variable gcache
+    set key [list $model $gparams]
+    if {[llength $new]} {
+        set cell [lindex $new 0]
+        # write the generated cell so its geometry can be read back (build/ only)
+        writeall force $cell
+        dict set gcache $key [mag_rects $cell]
+    } elseif {![info exists gcache] || ![dict exists $gcache $key]} {
+        error "gen: generator made no new cell for $model $gparams"
+    }
+    set r [dict get $gcache $key]
     lassign [bbox $r] lx ly hx hy
     set dx [expr {$x - $lx}]; set dy [expr {$y - $ly}]
     set g {}
@@ -148,8 +169,21 @@ proc lay::row_devs {r} {
             incr dummyc
             lappend out [dict create name "dummy$dummyc" model $model nodes {BODY BODY BODY BODY} p $p dummy 1]
         } else {
+            # "name#k" = unit k of an arrayed MIM cap; a bare cap name places all its units here
+            set unit ""
+            regexp {^(.*)#(\d+)$} $n -> n unit
             lassign [dev $n] model nodes p
-            lappend out [dict create name $n model $model nodes $nodes p $p dummy 0]
+            if {$model eq "cap_cmim"} {
+                lassign [nl::cap_units [dict get $p w] [dict get $p l]] nu wu lu
+                dict set p w $wu; dict set p l $lu
+                set ks [expr {$unit eq "" ? [lsearch -all [lrepeat $nu x] x] : [list [expr {$unit-1}]]}]
+                foreach k $ks {
+                    if {$k >= $nu} { error "layout: $n has only $nu units" }
+                    lappend out [dict create name "${n}_u[expr {$k+1}]" model $model nodes $nodes p $p dummy 0]
+                }
+            } else {
+                lappend out [dict create name $n model $model nodes $nodes p $p dummy 0]
+            }
         }
     }
     return $out
@@ -228,6 +262,8 @@ proc lay::wire_mos {d} {
     set xs [lindex $sxs [expr {([llength $sxs]-1)/2}]]
     set ysm [expr {($ysb1+$ysb2)/2}]
     via via1 $xs $ysm
+    # join the staircase's Metal2 to the source stripe's Metal2 (same net; avoids a 0.18 um notch)
+    pt metal2 [expr {$xs-20}] $ysm [expr {$xs+20}] [expr {$sy1+20}]
     set y4 [stair_down $xs $ysm]
     xit $ns $xs $y4 down metal4
     return [list [expr {$xg-30}] [expr {$ysb1}] [expr {max($gx2,[lindex $st end 0]+30)}] $ydb2]
@@ -251,7 +287,7 @@ proc lay::wire_cap {d} {
     set tc [expr {($tx1+$tx2)/2}]
     pt metal6 $tx1 [expr {$py1-330}] $tx2 $cy2
     pt metal5 [expr {$tc-80}] [expr {$py1-560}] [expr {$tc+80}] [expr {$py1-80}]
-    via via5 $tc [expr {$py1-160}] 42
+    via via5 $tc [expr {$py1-180}] 62
     via via4 $tc [expr {$py1-480}] 50
     pt metal4 [expr {$tc-50}] [expr {$py1-530}] [expr {$tc+50}] [expr {$py1-430}]
     xit $ntop $tc [expr {$py1-480}] down metal4
@@ -295,8 +331,18 @@ proc lay::tap_ring {kind x1 y1 x2 y2 body} {
                             [expr {$x2-60}] [expr {$y1+20}] [expr {$x2-20}] [expr {$y2-20}]] {
         pt $con $a $b $c $e
     }
+    # Metal1 ring 0.3 um wide over the 0.2 um contact strips (M1.c1 enclosure at the corners)
+    foreach {a b c e} [list $x1 $y1 $x2 [expr {$y1+80}]  $x1 [expr {$y2-80}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1+80}] $y2  [expr {$x2-80}] $y1 $x2 $y2] {
+        set a [expr {$a+10}]; set b [expr {$b+10}]; set c [expr {$c-10}]; set e [expr {$e-10}]
+        if {$c-$a > $e-$b} {
+            pt metal1 $a $b $c [expr {$b+10}]; pt metal1 $a [expr {$e-10}] $c $e
+        } else {
+            pt metal1 $a $b [expr {$a+10}] $e; pt metal1 [expr {$c-10}] $b $c $e
+        }
+    }
     # body exits: one near each end of the top side (two, so the ring is strapped twice)
-    foreach bxx [list [expr {$x1+150}] [expr {$x2-150}]] {
+    foreach bxx [list [expr {$x1+100}] [expr {$x2-100}]] {
         pt metal1 [expr {$bxx-30}] [expr {$y2-70}] [expr {$bxx+30}] [expr {$y2-10}]
         via via1 $bxx [expr {$y2-40}]
         pt metal2 [expr {$bxx-30}] [expr {$y2-70}] [expr {$bxx+30}] [expr {$y2-10}]
@@ -304,9 +350,41 @@ proc lay::tap_ring {kind x1 y1 x2 y2 body} {
     }
 }
 
+# track / column widths: supplies are wide (2 um Metal3 tracks, 2 um Metal4 columns) to keep the IR drop
+# along a 400 um row well under 1 mV; signals use the minimum-pitch 0.3 um tracks.
+# A track that carries DC current (a MOS drain or source exits into it) is 1 um wide, and so is the column of
+# a net that has any such track: a 400 um, 0.3 um wide Metal3 track is ~150 ohm, which gave 2.4 mV of output
+# offset between OUTI_P and OUTI_N in PEX. Gate-only tracks stay 0.3 um (less parasitic C on the node).
+proc lay::is_supply {net} { regexp {^(VDD|VSS)} $net }
+proc lay::is_current {net {k ""}} {
+    variable curnets
+    if {![info exists curnets]} { return 0 }
+    if {$k eq ""} { return [dict exists $curnets $net] }
+    return [dict exists $curnets $net $k]
+}
+proc lay::tw {net {k ""}} { expr {[is_supply $net] ? 400 : ([is_current $net $k] ? 200 : 60)} }
+proc lay::cw {net} { expr {[is_supply $net] ? 400 : ([is_current $net] ? 200 : 80)} }
+# Track order and spacing in a channel: the two nets of a differential pair (names differing only in a
+# trailing _p/_n, P/N) sit next to each other TSP apart (their coupling adds to the differential C, equally
+# for I and Q); different groups are TSPG apart, which cut the I-Q track coupling in the cfilt PEX
+# (s1i_p-s1q_n was 125 fF with 0.4 um everywhere, 34 fF now, the rest is device-level Cgd wiring).
+proc lay::group {net} { regsub {_?[pnPN]$} $net "" g; return $g }
+proc lay::track_plan {nets k y0} {
+    variable TSP; variable TSPG
+    set out {}; set acc $y0; set prev ""
+    foreach n $nets {
+        if {$prev ne ""} { incr acc [expr {[group $n] eq [group $prev] ? $TSP : $TSPG}] }
+        lappend out $n [expr {$acc + [tw $n $k]/2}]
+        incr acc [tw $n $k]
+        set prev $n
+    }
+    return [list $out [expr {$acc - $y0 + $TSP}]]
+}
+proc lay::chan_h {nets k} { lindex [track_plan $nets $k 0] 1 }
+
 # ---------------------------------------------------------------- finish: place, wire, route
 proc lay::finish {raw top pins} {
-    variable rows; variable exits; variable P3; variable P4; variable GAP
+    variable rows; variable exits; variable P3; variable P4; variable GAP; variable TSP
     # pass 1: generate every device once in a scratch cell to learn its size
     load ${raw}_sizes
     set sizes {}
@@ -324,6 +402,18 @@ proc lay::finish {raw top pins} {
             }
         }
     }
+    # every netlist device must be placed exactly once (a late netlist change shows up here)
+    variable devs
+    set seen {}
+    foreach ds $rdevs { foreach d $ds {
+        if {$d eq "GAP" || [dict get $d dummy]} continue
+        regsub {_u\d+$} [dict get $d name] "" n
+        if {[dict get $d model] ne "cap_cmim" && [dict exists $seen $n]} { error "device $n placed twice" }
+        dict set seen $n 1
+    } }
+    set miss {}
+    dict for {n d} $devs { if {![dict exists $seen $n]} { lappend miss $n } }
+    if {[llength $miss]} { error "netlist devices not placed by the table: $miss" }
     # row body nets (first real device's bulk unless given) and dummies tied to it
     set nrow [llength $rows]
     for {set k 0} {$k < $nrow} {incr k} {
@@ -340,6 +430,18 @@ proc lay::finish {raw top pins} {
             lappend ds $d
         }
         lset rdevs $k $ds
+    }
+    # DC-current tracks: net -> channel (drains exit up into channel k+1, sources down into channel k)
+    variable curnets
+    set curnets {}
+    set k 0
+    foreach ds $rdevs {
+        foreach d $ds {
+            if {$d eq "GAP" || [dict get $d model] ni {sg13_lv_nmos sg13_lv_pmos}} continue
+            lassign [dict get $d nodes] dd gg ss
+            dict set curnets $dd [expr {$k+1}] 1; dict set curnets $ss $k 1
+        }
+        incr k
     }
     # nets per channel: channel k = below row k (down exits of row k) + above row k-1 (up exits)
     set nrow [llength $rows]
@@ -388,7 +490,7 @@ proc lay::finish {raw top pins} {
         set n [llength [lindex $chnets $k]]
         set c0 [expr {$y + 100}]
         lappend chy $c0
-        set y [expr {$c0 + $n*$P3 + 500}]
+        set y [expr {$c0 + [chan_h [lindex $chnets $k] $k] + 500}]
         set kind [dict get [lindex $rows $k] kind]
         set hmax 0
         foreach d [lindex $rdevs $k] {
@@ -397,7 +499,7 @@ proc lay::finish {raw top pins} {
             set hmax [expr {max($hmax, [lindex [dict get $sizes $key] 1])}]
         }
         switch $kind { nmos - pmos { set ybot [expr {$y + 450}] } cap { set ybot [expr {$y + 700}] } res { set ybot [expr {$y+400}] } }
-        set x 300
+        set x 450
         set recs {}
         foreach d [lindex $rdevs $k] {
             if {$d eq "GAP"} { incr x [expr {4*$GAP}]; continue }
@@ -408,17 +510,17 @@ proc lay::finish {raw top pins} {
             lassign [gen [dict get $d name] [model_of $kind [dict get $d model]] [genparams $kind [dict get $d p]] $x $yd] g bb
             dict set d g $g; dict set d bb $bb; dict set d kind $kind
             lappend recs $d
-            set x [expr {[lindex $bb 2] + $GAP + ($kind eq "cap" ? 260 : 0)}]
+            set x [expr {[lindex $bb 2] + $GAP + ($kind eq "cap" ? 260 : 120)}]
         }
         lappend placed $recs
         set ytop [expr {$ybot + $hmax}]
         switch $kind { nmos - pmos { set y [expr {$ytop + 450}] } default { set y [expr {$ytop + 300}] } }
-        lappend rowbox [list 0 [expr {$ybot-450}] [expr {$x + 300}] [expr {$y}]]
+        lappend rowbox [list 0 [expr {$ybot-450}] [expr {$x + 200}] [expr {$y}]]
     }
     set n [llength [lindex $chnets $nrow]]
     set c0 [expr {$y + 300}]
     lappend chy $c0
-    set ytopall [expr {$c0 + $n*$P3 + 100}]
+    set ytopall [expr {$c0 + [chan_h [lindex $chnets $nrow] $nrow] + 100}]
     # flatten and wire
     select top cell
     flatten $top
@@ -445,10 +547,9 @@ proc lay::finish {raw top pins} {
     # tracks: channel k, one per net, order as listed
     set trackY {}
     for {set k 0} {$k <= $nrow} {incr k} {
-        set i 0
-        foreach net [lindex $chnets $k] {
-            dict set trackY $k $net [expr {[lindex $chy $k] + $i*$P3 + 30}]
-            incr i
+        dict set trackY $k {}
+        foreach {net ty} [lindex [track_plan [lindex $chnets $k] $k [expr {[lindex $chy $k] + 40}]] 0] {
+            dict set trackY $k $net $ty
         }
     }
     # columns: nets that are pins or in more than one channel
@@ -456,10 +557,15 @@ proc lay::finish {raw top pins} {
     dict for {k m} $trackY { dict for {net yy} $m { dict incr cnt $net } }
     set colx {}
     set xc [expr {$xr + 400}]
-    dict for {net c} $cnt {
+    set prev ""
+    foreach net [lsort [dict keys $cnt]] {
+        set c [dict get $cnt $net]
         if {$c > 1 || [lsearch -exact $pins $net] >= 0} {
-            dict set colx $net $xc
-            incr xc $P4
+            # same spacing idea as the tracks: pairs close, groups 2 um apart
+            if {$prev ne "" && [group $net] ne [group $prev]} { incr xc 300 }
+            dict set colx $net [expr {$xc + [cw $net]/2}]
+            incr xc [expr {[cw $net] + 100}]
+            set prev $net
         }
     }
     # stubs: up exits go to the channel above their row, down exits to the channel below
@@ -494,9 +600,22 @@ proc lay::finish {raw top pins} {
             if {[dict exists $colx $net]} {
                 set cx [dict get $colx $net]
                 set b [expr {max($b,$cx)}]; set a [expr {min($a,$cx)}]
-                via via3 $cx $ty
+                via via3 $cx $ty [expr {[is_supply $net] ? 150 : ([is_current $net $k] ? 60 : 20)}]
             }
-            pt metal3 [expr {$a-40}] [expr {$ty-30}] [expr {$b+40}] [expr {$ty+30}]
+            set h [expr {[tw $net $k]/2}]
+            pt metal3 [expr {$a-40}] [expr {$ty-$h}] [expr {$b+[cw $net]/2}] [expr {$ty+$h}]
+        }
+    }
+    # internal nets: a label on their first track (meaningful names in extraction and PEX)
+    set labelled {}
+    dict for {k m} $trackY {
+        dict for {net ty} $m {
+            if {[lsearch -exact $pins $net] >= 0 || [dict exists $labelled $net]} continue
+            dict set labelled $net 1
+            lassign [dict get $tx $k $net] a b
+            bx $a [expr {$ty-30}] [expr {$a+60}] [expr {$ty+30}]
+            regsub -all {[^A-Za-z0-9_]} $net _ lname
+            label $lname FreeSans 0.2 0 0 0 c metal3
         }
     }
     set pinxy {}
@@ -504,7 +623,11 @@ proc lay::finish {raw top pins} {
         set ys {}
         dict for {k m} $trackY { if {[dict exists $m $net]} { lappend ys [dict get $m $net] } }
         set ya [tcl::mathfunc::min {*}$ys]; set yb [tcl::mathfunc::max {*}$ys]
-        pt metal4 [expr {$cx-40}] [expr {$ya-40}] [expr {$cx+40}] [expr {$yb+40}]
+        set h [expr {[cw $net]/2}]
+        # at least 0.3 um beyond the track centre each way: a single-track pin column stays above the
+        # Metal4 minimum area (M4.d, 0.144 um^2)
+        set e [expr {max([tw $net]/2, 60)}]
+        pt metal4 [expr {$cx-$h}] [expr {$ya-$e}] [expr {$cx+$h}] [expr {$yb+$e}]
         dict set pinxy $net [list $cx $yb]
     }
     # pins: Metal4 labels on the columns
@@ -512,7 +635,8 @@ proc lay::finish {raw top pins} {
     foreach p $pins {
         if {![dict exists $pinxy $p]} { puts "LAYOUT-WARNING pin $p has no connection in the layout"; continue }
         lassign [dict get $pinxy $p] cx yb
-        bx [expr {$cx-40}] [expr {$yb-40}] [expr {$cx+40}] [expr {$yb+40}]
+        set h [expr {[cw $p]/2}]
+        bx [expr {$cx-$h}] [expr {$yb-40}] [expr {$cx+$h}] [expr {$yb+40}]
         label $p FreeSans 0.2 0 0 0 c metal4
         port make [incr i]
     }

@@ -98,6 +98,14 @@ proc nl::_expand {subs cell prefix map devsVar} {
     }
 }
 
+# A MIM cap larger than the kit generator's 30 um limit is drawn as an n x n array of equal units
+# (same total area; perimeter grows, ~1 % more C for 42 um split in 2x2). Returns {n wu lu}.
+proc nl::cap_units {w l} {
+    set n [expr {int(ceil(max($w,$l)/30.0 - 1e-9))}]
+    if {$n < 1} { set n 1 }
+    return [list [expr {$n*$n}] [expr {round($w/$n*200)/200.0}] [expr {round($l/$n*200)/200.0}]]
+}
+
 # Write a CDL-like flat netlist for the kit's KLayout LVS (M/R/C elements, kit model names).
 proc nl::write_cdl {blk fname {extra {}}} {
     set fh [open $fname w]
@@ -116,7 +124,11 @@ proc nl::write_cdl {blk fname {extra {}}} {
                 puts $fh "R$nm [join $nodes] $model w=[format %.4g $w]u l=[format %.4g $l]u m=$m"
             }
             cap_cmim {
-                puts $fh "C$nm [join $nodes] cap_cmim w=[format %.4g $w]u l=[format %.4g $l]u m=$m"
+                lassign [nl::cap_units $w $l] nu wu lu
+                for {set k 1} {$k <= $nu} {incr k} {
+                    set sfx [expr {$nu > 1 ? "_u$k" : ""}]
+                    puts $fh "C$nm$sfx [join $nodes] cap_cmim w=[format %.4g $wu]u l=[format %.4g $lu]u m=$m"
+                }
             }
         }
     }

@@ -21,15 +21,6 @@ if {[info exists env(DALIR_VARIANT)] && $env(DALIR_VARIANT) ne ""} {
     load $b
 }
 select top cell
-set bb [box values]
-puts "LAYOUT-INFO bbox_internal $bb"
-# Magic's own DRC count, for information (the sign-off DRC is the kit's KLayout deck)
-drc style drc(full)
-drc check
-drc catchup
-set n [drc list count total]
-puts "LAYOUT-INFO magic_drc_count $n"
-if {$n > 0} { foreach w [drc listall why] { puts "LAYOUT-INFO magic_drc $w" } }
 save $b
 gds write $env(DALIR_OUT)/$b.gds
 puts "LAYOUT-OK $env(DALIR_OUT)/$b.gds"

@@ -7,5 +7,5 @@ so LVS is not affected.
 
 Run: `tclsh flow/layout.tcl drc cfilt --variant tests/cases/layout_fault_spacing`
 Expect: exit status 1, a line `DRC cfilt rule M4.b: 1` and `DRC FAIL cfilt` (measured 2026-12-16: M4.b 1 and
-M4.e 1 -- M4.e is the 0.24 um space next to a wide line, as the VSS column is 2 um wide; 85-113 s).
+M4.e 1 -- M4.e is the 0.24 um space next to a wide line, as the VSS column is 2 um wide; 85-206 s depending on host load).
 Output goes to `build/layout/cfilt__layout_fault_spacing/` (the clean layout is untouched).
