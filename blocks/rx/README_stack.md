@@ -1,0 +1,54 @@
+# rx_tb_stack -- the current-reuse stack QLNA + LMV + TIA (bench notes)
+
+Owner: the lmv/tia designer. File: `blocks/rx/rx_tb_stack.spice` (transistor view only; it includes
+blocks/qlna/qlna.spice, blocks/lmv/lmv.spice, blocks/tia/tia.spice and the tank files itself and leaves
+`@INCLUDE@` out, so a future blocks/rx/rx.spice with the same subcircuits cannot clash).
+
+Stack (one path shown; I and Q are identical, each with its own tank):
+
+```
+VDD -- TIA loads (PMOS, CMFB) -- OUT_P/N
+        TIA CG NMOS (gates at VDD via Rx)           IN = LMV IF node   ~0.68 V (tt)
+        LMV PMOS pair (split sources, AC gates)      tank node          ~0.47 V
+        LMV NMOS pair (AC gates)                      tail = QLNA drain  ~0.35 V
+        QLNA input device (OUT_I)                     VSS
+```
+
+Fixture: 50 ohm source, 100 pF DC block, 3.3 nH series L (the QLNA bench's stated match); IREF 10 uA to the
+QLNA and to each TIA; QLNA trim code 1; LMV code 011, VTUNE = VDD/2; EN edge at 10 ns and a fixed kick.
+
+Metrics (all info rows): `stack_idd_ma` (VDD current, IREFs excluded), `stack_lo_amp_v`, `stack_fosc_mhz`,
+`stack_vtail_v`/`stack_vif_v`/`stack_vout_v` (DC levels: the headroom check), `stack_gain_db`,
+`stack_gain5_db`, `stack_iip3_dbm`, `stack_nf_db`.
+- Two -50 dBm tones at f_LO+5 MHz and f_LO+8 MHz (the LO frequency is measured first: the VCO is free
+  running); IM3 at 2*f1-f2 = f_LO+2 MHz. DFT over an integer number of IF periods.
+- ci form: stack_gain_db is the 5 MHz fundamental of the two-tone run (-50 dBm); full form: a separate
+  -80 dBm tone at f_LO+2 MHz.
+- stack_nf_db: NOT measured. The validated transient-noise method (blocks/lmv/README.md: 4.29 dB read
+  against 3.92 dB theory on an ideal commutator) needs a trnoise/B-source noise current on every noisy
+  device, with a time-varying conductance for the LMV switches (replica-pair method of
+  /work/shared/notes). That injection is not written; the bench prints MEAS_FAIL for it.
+
+## Measured (tt, ci form, run by hand from a scratch copy; ngspice 45)
+
+| metric | value |
+|---|---|
+| stack_idd_ma | 0.605 mA (VDD, IREFs excluded) |
+| stack_lo_amp_v / stack_fosc_mhz | 0.276 V / 2404.7 MHz |
+| stack_vtail_v / stack_vif_v / stack_vout_v | 0.385 / 0.675 / 1.005 V (headroom: QLNA drain 0.385 V at tt) |
+| stack_gain_db (ci: 5 MHz fundamental of the -50 dBm two-tone run) | -11.0 dB |
+| stack_iip3_dbm | -42.8 dBm |
+| gain at 2 MHz IF, one -70 dBm tone at f_LO+2 MHz (hand-edited copy of the bench) | -7.9 dB |
+| stack_nf_db | not measured (MEAS_FAIL, see above) |
+
+DC operating point of the stack with EN on (tt, op): QLNA drain 0.425 V, tank 0.546 V, IF 0.670 V, TIA out
+0.997 V, 0.637 mA from VDD.
+
+Reading: the gain is far below the chain's need. Expected from the block figures: QLNA gm 6.3 mS (its own
+bench) x LMV conversion -18 dB (current into an ideal load) x zt 11.7 kohm ~ +17 dB; the TIA's 1.8 kohm
+differential input against the LMV's soft-switched output (PMOS source ~1/gm) loses roughly another
+10 dB. A single -70 dBm tone gives -7.9 dB at 2 MHz, so compression at -50 dBm explains only ~3 dB; ~15 dB
+remain unexplained (candidates: RF current lost in the tail-node capacitance before it reaches the
+pairs, the LMV's IF output impedance being lower than estimated). The full form (run 3 at -80 dBm, 10 ps)
+was not run for lack of time. The IIP3 of -42.8 dBm is dominated by the LMV (soft switching: the conversion depends on the
+signal). Both follow from the LO amplitude (0.23-0.29 V, lmv_amp row fails) -- see blocks/lmv/README.md.
