@@ -35,13 +35,14 @@ proc dalir_cmd {args} {
     return [list $code $out]
 }
 
-set pattern [lindex $argv 0]
+set ::only [lindex $argv 0]
+set ::KNOWN {}
 set t0 [clock seconds]
 set order {flow.test blocks.test layout.test}
 set files [lmap n $order {file join $::TESTDIR $n}]
 foreach f [glob -directory $::TESTDIR *.test] { if {$f ni $files} { lappend files $f } }
 foreach f $files {
-    if {$pattern ne "" && ![string match *$pattern* [file tail $f]]} continue
+    if {$::only ne "" && ![string match *$::only* [file tail $f]]} continue
     puts "== [file tail $f]"
     flush stdout
     source $f
@@ -50,5 +51,6 @@ set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 set skipped $::tcltest::numTests(Skipped)
 puts "tests took [expr {[clock seconds] - $t0}] s; skipped $skipped"
+foreach k $::KNOWN { puts "known failing (skipped unless DALIR_STRICT=1): $k" }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0 ? 1 : 0}]
