@@ -45,7 +45,7 @@ row rx_nf {
 row rx_iip3 {
     block rx bench iip3 metric iip3_dbm unit dBm views {tr pex} corners all
     limit {>= -31} brief ">= -31 dBm" origin brief
-    def {Two -50 dBm tones at f_w+3 MHz and f_w+6 MHz (f_w = f_LO+2 MHz, the wanted channel), so 2*f1-f2 falls on the wanted IF; IIP3 = P_in + (P_fund - P_IM3)/2 at the filter output, tones referred to the 50 ohm input.}
+    def {Two -50 dBm tones at f_w+3 MHz and f_w+6 MHz (f_w = f_LO+2 MHz, the wanted channel) at the 50 ohm port, so 2*f1-f2 falls on the wanted IF; the IM3 at the filter output is referred to the input with the wanted-channel gain (P_IM3,in = P_IM3,out - G), IIP3 = (3 P_in - P_IM3,in)/2 as in the link budget's eq. 3 (the out-of-band tones themselves are filtered, so (P_fund - P_IM3)/2 at the output would not be an input intercept).}
     reason {Confirmed: IIP3 = (3*(-50) - (-94) - 6)/2 = -31 dBm from the BLE intermodulation test.}
 }
 row rx_irr_2400 {
@@ -69,7 +69,7 @@ row rx_wake_lo {
 row rx_wake_if {
     block rx bench wakeup metric if_settle_us unit us views {tr pex} corners {tt ss_hot ff_cold}
     limit {<= 20} brief "<= 20 us" origin brief
-    def {Transient from the EN rising edge with a wanted RF tone present: time after which the IF output amplitude at 2 MHz (one-IF-period envelope) stays within 1 dB of its steady state.}
+    def {Transient from the EN rising edge with a wanted RF tone present: time after which the IF output amplitude at 2 MHz (one-IF-period envelope) stays within 1 dB of its steady state; the input fixture (DC-block capacitor, matching network) is the one stated in the bench header, since its settling counts.}
     reason {Confirmed: the filter's own settling (2nd order, 1 MHz bandwidth, ~1 us) adds little to the LO start-up.}
 }
 row rx_s11 {

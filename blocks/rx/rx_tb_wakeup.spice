@@ -1,0 +1,183 @@
+* rx_tb_wakeup.spice -- rx chain wake-up from the EN edge: LO and IF settling to within 1 dB
+* BENCH: lo_settle_us (LO envelope within 1 dB of final), if_settle_us (2 MHz IF amplitude within 1 dB of steady state)
+* VIEWS: tr beh
+*
+* Fixture and settings as rx_tb_gain.spice (50 ohm, 10 pF (!), 3.3 nH series L; IREF 10 uA always on; LMV 011,
+*   VTUNE VDD/2; QLNA trim 011; filter trim per corner). Trapezoidal, max step = tstep.
+* Run 1 (EN high from t = 0): f_LO from 40 zero crossings (the tone must land on the 2 MHz IF).
+* Run 2: EN low, rising edge at t_en = 10 ns (1 ns ramp, PWL: no trnoise here), fixed kick 20 uA x 1 ns on the
+*   I tank 5 ns after the edge; one -80 dBm tone at f_LO + 2 MHz present from t = 0.
+*   LO: A_f = max of V(LOI_P,LOI_N) over the last 50 ns; t_lo = first upward crossing of 0.891*A_f (-1 dB);
+*   if the waveform later exceeds 1.122*A_f (+1 dB), the last downward crossing of that level is taken instead.
+*   IF: the same on V(OUTI_P,OUTI_N) with A_if = max over the last IF period (0.5 us).
+*   lo_settle_us / if_settle_us = (t - t_en) in us. A final-amplitude check: if the amplitude of the last window
+*   differs from the window before by more than 0.5 dB the run was too short and MEAS_FAIL is printed.
+*   DC block 10 pF here (100 pF in the other benches; 6.6 ohm at 2.44 GHz): RFIN is biased by the QLNA through
+*   ~10 kohm, so the DC block's charge time is part of the wake-up; with 100 pF the behavioural chain's IF was
+*   still rising at 8 us (README). A SAW filter in front of the chain is itself DC-open, so a 10 pF block is the
+*   realistic case. Tone -80 dBm (as the gain bench: linear).
+*   ci: run 2 lasts 6 us; full: 25 us.
+@LIBS@
+@INCLUDE@
+.temp @TEMP@
+.option temp=@TEMP@
+.option method=trap
+VDD vdd 0 @VDD@
+IREF 0 iref 10u
+VTUNE vtune 0 {@VDD@/2}
+VB2 b2 0 0
+VB1 b1 0 @VDD@
+VB0 b0 0 @VDD@
+VT2 trim2 0 0
+VT1 trim1 0 @VDD@
+VT0 trim0 0 @VDD@
+VF4 ft4 0 0
+VF3 ft3 0 0
+VF2 ft2 0 0
+VF1 ft1 0 0
+VF0 ft0 0 0
+* fixed start-up kick: 20 uA for 1 ns into the I tank, 1 ns after the EN edge
+Ikick loi_p loi_n pwl(0 0 2n 0 2.1n 20u 3n 20u 3.1n 0)
+* source (two generators in series: EMF), 50 ohm, DC block, series-L match (qlna_tb_iq.spice fixture)
+V1 src1 0 dc 0 sin(0 0 2.4e9)
+V2 src src1 dc 0 sin(0 0 2.4e9)
+RSRC src port 50
+CBLK port rf_l 10p
+LMATCH rf_l rfin 3.3n
+XDUT rfin outi_p outi_n outq_p outq_n iref en vtune b2 b1 b0 trim2 trim1 trim0 ft4 ft3 ft2 ft1 ft0 loi_p loi_n vdd 0 @DUT@
+VEN en 0 pwl(0 @VDD@ 1 @VDD@)
+.control
+@MCSEED@
+set mode = @MODE@
+set vdd = @VDD@
+set corner = @CORNER@
+* ---- filter trim code per corner (cfilt/README.md, found by the cfilt ac bench); 12 for tt and MC
+set ftc = 12
+strcmp c1 $corner ss_hot
+if $c1 eq 0
+  set ftc = 30
+end
+strcmp c1 $corner ff_cold
+if $c1 eq 0
+  set ftc = 1
+end
+strcmp c1 $corner ss_cold
+if $c1 eq 0
+  set ftc = 9
+end
+strcmp c1 $corner ff_hot
+if $c1 eq 0
+  set ftc = 15
+end
+strcmp c1 $corner sf_hot
+if $c1 eq 0
+  set ftc = 22
+end
+strcmp c1 $corner sf_cold
+if $c1 eq 0
+  set ftc = 4
+end
+strcmp c1 $corner fs_hot
+if $c1 eq 0
+  set ftc = 22
+end
+let cc = $ftc
+let f4 = floor(cc/16)
+let f3 = floor((cc-16*f4)/8)
+let f2 = floor((cc-16*f4-8*f3)/4)
+let f1 = floor((cc-16*f4-8*f3-4*f2)/2)
+let f0 = cc-16*f4-8*f3-4*f2-2*f1
+let v4 = f4*$vdd
+let v3 = f3*$vdd
+let v2 = f2*$vdd
+let v1 = f1*$vdd
+let v0 = f0*$vdd
+alter vf4 dc = $&v4
+alter vf3 dc = $&v3
+alter vf2 dc = $&v2
+alter vf1 dc = $&v1
+alter vf0 dc = $&v0
+echo "INFO filter trim code $ftc"
+strcmp isfull $mode full
+if $isfull eq 0
+  let tstep = 10p
+  let tlo = 1.5u
+  let tstop = 25u
+else
+  let tstep = 20p
+  let tlo = 0.6u
+  let tstop = 6u
+end
+set tlo_s = "$&tlo"
+set tstop_s = "$&tstop"
+set tstep_s = "$&tstep"
+* ---- LO alone: frequency from 40 rising zero crossings at the end of the run
+save v(loi_p) v(loi_n) i(vdd)
+tran $&tstep $&tlo 0 $&tstep
+let vd = v(loi_p) - v(loi_n)
+let t2 = $tlo_s - 100n
+meas tran lo_amp max vd from=$&t2 to=$&tlo
+let t3 = $tlo_s - 40n
+if lo_amp < 2m
+  echo "MEAS_FAIL lo_settle_us no LO oscillation in the chain (amplitude $&lo_amp V)"
+  echo "MEAS_FAIL if_settle_us no LO oscillation in the chain"
+else
+  meas tran ta when vd=0 rise=1 td=$&t3
+  meas tran tb when vd=0 rise=41 td=$&t3
+  let fosc = 40/(tb - ta)
+  let fw = fosc + 2e6
+  set fw_s = "$&fw"
+  * ---- run 2: EN edge at 10 ns with the tone present (-80 dBm: port amplitude 31.6 uV, EMF 63.2 uV)
+  alter @v1[sin] = [ 0 63.246u $fw_s ]
+  alter @ven[pwl] = [ 0 0 10n 0 11n @VDD@ ]
+  alter @ikick[pwl] = [ 0 0 15n 0 15.1n 20u 16n 20u 16.1n 0 ]
+  save v(loi_p) v(loi_n) v(outi_p) v(outi_n)
+  tran $tstep_s $tstop_s 0 $tstep_s
+  let ten = 10n
+  let vd = v(loi_p) - v(loi_n)
+  let vo = v(outi_p) - v(outi_n)
+  let ta1 = $tstop_s - 50n
+  let ta0 = $tstop_s - 100n
+  meas tran af max vd from=$&ta1 to=$tstop_s
+  meas tran af0 max vd from=$&ta0 to=$&ta1
+  let tb1 = $tstop_s - 0.5u
+  let tb0 = $tstop_s - 1u
+  meas tran aif max vo from=$&tb1 to=$tstop_s
+  meas tran aif0 max vo from=$&tb0 to=$&tb1
+  let dlo = abs(20*log10(af/af0))
+  let dif = abs(20*log10(aif/aif0))
+  echo "MEAS wake_lo_amp_v $&af V"
+  echo "MEAS wake_if_amp_v $&aif V"
+  let lo_lo = 0.8913*af
+  let lo_hi = 1.122*af
+  let if_lo = 0.8913*aif
+  let if_hi = 1.122*aif
+  meas tran tlo1 when vd=$&lo_lo rise=1
+  meas tran vdmax max vd from=$&tlo1 to=$tstop_s
+  let tlo_set = tlo1
+  if vdmax > lo_hi
+    meas tran tlo2 when vd=$&lo_hi fall=last
+    let tlo_set = tlo2
+  end
+  meas tran tif1 when vo=$&if_lo rise=1
+  meas tran vomax max vo from=$&tif1 to=$tstop_s
+  let tif_set = tif1
+  if vomax > if_hi
+    meas tran tif2 when vo=$&if_hi fall=last
+    let tif_set = tif2
+  end
+  let lo_settle_us = (tlo_set - ten)*1e6
+  let if_settle_us = (tif_set - ten)*1e6
+  if dlo > 0.5
+    echo "MEAS_FAIL lo_settle_us LO amplitude not final at the end of the run ($&dlo dB change in the last 100 ns)"
+  else
+    echo "MEAS lo_settle_us $&lo_settle_us us"
+  end
+  if dif > 0.5
+    echo "MEAS_FAIL if_settle_us IF amplitude not final at the end of the run ($&dif dB change in the last 1 us)"
+  else
+    echo "MEAS if_settle_us $&if_settle_us us"
+  end
+end
+.endc
+.end

@@ -1,0 +1,170 @@
+# rx -- the DALIR receiver chain (QLNA -> LMV -> 2 x TIA -> complex filter)
+
+Owner: rx chain designer. `rx_tb_stack.spice` / `README_stack.md` in this folder belong to the LMV/TIA designer.
+
+## Files
+| file | what |
+|---|---|
+| `rx.spice` | transistor view `.subckt rx` (only X lines; includes the block files relative to itself) |
+| `rx_bias.spice` | one IREF (10 uA in) -> four 10 uA copies (QLNA, TIA I, TIA Q, cfilt), sg13_lv devices, EN |
+| `rx_ifc.spice` | TIA -> filter interface: cap_cmim + rppd AC coupling to a 0.29 V CM (see Interfaces) |
+| `rx_beh.spice` | behavioural view `.subckt rx_beh`, same pins: qlna_beh, lmv_beh, tia_beh x2, cfilt_beh, ideal bias copies and coupling |
+| `rx_tb_dc.spice` | vdd_v, idd_ma (+ interface DC levels, info) |
+| `rx_tb_gain.spice` | gain_db (+ gainq_db, iq_phase_deg, fosc_mhz, lo_amp_v, idd_osc_ma info) |
+| `rx_tb_s11.spice` | s11_max_db (+ s11_off_max_db) |
+| `rx_tb_iip3.spice` | iip3_dbm (+ gain_w_db, gain_5mhz_db, im3_in_dbm, iip3_out_dbm) |
+| `rx_tb_irr.spice` | irr_2400_db, irr_2483_db (MC: yes; + LO frequency and gain per edge) |
+| `rx_tb_wakeup.spice` | lo_settle_us, if_settle_us |
+| `rx_tb_nf.spice` | nf_db (MEAS_FAIL, see below), nf_floor_db (beh) |
+| `rx_tb_mixed.spice` | mixed_gain_db: cfilt + rx_ifc transistor view, the other blocks behavioural (use case 3) |
+
+## Pins
+`.subckt rx RFIN OUTI_P OUTI_N OUTQ_P OUTQ_N IREF EN VTUNE B2 B1 B0 TRIM2 TRIM1 TRIM0 FT4 FT3 FT2 FT1 FT0 LOI_P LOI_N VDD VSS`
+
+Changes against the task's pin list (documented here on purpose):
+- `TRIM2` added: the QLNA has a 3-bit trim (`qlna ... TRIM2 TRIM1 TRIM0`), not 2 bits.
+- `LOI_P LOI_N` added: the I-tank nodes as monitor pins. The benches need the free-running LO frequency
+  (zero crossings) and a fixed start-up kick on the tank (a symmetric oscillator does not start in
+  simulation). Leave them open in use.
+
+## Topology
+```
+RFIN -> qlna --rf_i/rf_q (drain = LMV tail)--> lmv (two tanks) --ifi_p/n, ifq_p/n (PMOS sources)-->
+     tia (I), tia (Q) (common gate, input = LMV IF node) --tiai_*, tiaq_*--> rx_ifc (AC coupling, Q crossed)
+     --flti_*, fltq_*--> cfilt --> OUTI_P/N, OUTQ_P/N
+IREF -> rx_bias -> iref_lna, iref_tiai, iref_tiaq, iref_flt (10 uA each);  EN -> every block
+```
+- Current reuse: the QLNA drain current (≈0.24-0.27 mA per path) flows through the LMV quad and the TIA CG
+  device of its path; the TIA loads, CMFB, cfilt and the bias copies draw their own current.
+- **I/Q sense**: the QLNA Q path leads I by 90 deg at RF; with the LO below the wanted channel the IF keeps
+  that sense (measured in the behavioural chain: Q led I by 90 deg at the TIA outputs), while cfilt passes
+  "Q lagging I" as its positive frequency. Uncrossed, the wanted channel landed on the filter's image side
+  (beh: gain -21 dB instead of +60 dB). rx_ifc therefore takes the Q lines crossed (P<->N). Measured after the
+  fix (beh): I/Q phase 90.0 deg, gainq = gain within 0.1 dB.
+- rx_bias: NMOS diode (4u/2u) behind an EN switch, 1:1 copy into a PMOS diode (8u/2u), four PMOS outputs
+  (8u/2u) sourcing 10 uA into the block IREF diodes (0.4-0.55 V); EN low pulls the PMOS gate to VDD.
+  Cost: 20 uA (reference copy + PMOS diode) on top of the 40 uA the blocks receive.
+
+## Interfaces (DC levels, operating point, rx_tb_dc, transistor view)
+| corner | vtail = QLNA drain = LMV tail | vif = LMV IF = TIA input | TIA output CM | filter input CM (after rx_ifc) | filter output CM |
+|---|---|---|---|---|---|
+| tt | 0.417 | 0.668 | 0.997 | 0.294 | 0.234 |
+| ss_hot | 0.335 | 0.605 | 0.955 | 0.280 | 0.253 |
+| ff_cold | 0.491 | 0.728 | 1.048 | 0.309 | 0.226 |
+
+- LMV IF = TIA input: the same node; the TIA sets it (gate at VDD, VDD - Vgs). Fits by construction.
+- **TIA output -> filter input does NOT fit DC-coupled**: TIA output CM 0.95-1.05 V (its CMFB reference is
+  0.85*VDD), cfilt input window 0.15-0.5 V (PMOS input pairs). Fix inside rx (no other block edited):
+  `rx_ifc` AC-couples each line with cap_cmim 50x50 um (~3.8 pF) and rppd 0.5x380 um (~200 kohm) to a
+  divider CM of VDD/4.1 (0.28-0.31 V, in the window at every corner). High-pass corner ~0.2 MHz (the channel
+  is 1.5-2.5 MHz), equal on I and Q. Area cost ~4 x 2500 um^2 of MIM. A DC-coupled alternative would need the
+  TIA CMFB reference lowered to ~0.3-0.4 V, which its CG stack cannot reach (input at 0.6-0.73 V).
+
+## Benches: method
+Common fixture (ideal, bench only): 50 ohm source (two series generators for two tones), 100 pF DC block,
+3.3 nH series L (the QLNA bench's stated match), IREF 10 uA into the one IREF pin (excluded from idd_ma),
+LMV code 011 and VTUNE = VDD/2 (irr: per edge), QLNA trim 011, filter trim per corner from cfilt/README.md
+(tt 12, ss_hot 30, ff_cold 1, ...; 12 for MC), fixed kick 20 uA x 1 ns on the I tank, trapezoidal, max step =
+tstep (20 ps ci, 10 ps full). Tone amplitudes are port amplitudes of a matched source (EMF/2).
+- **dc**: `op`. idd_ma is the VDD current at the operating point (the LMV's non-oscillating equilibrium);
+  the oscillating average is printed by gain as `idd_osc_ma` (tr tt: 0.760 mA vs 0.797 mA at the op).
+- **gain**: run 1 LO alone, f_LO from 40 zero crossings; run 2 a -80 dBm tone at f_LO + 2 MHz; the 2 MHz IF
+  amplitude of V(OUTI_P,OUTI_N) by a DFT (meas integ of v*cos, v*sin) over an integer number of IF periods
+  after settling. gain_db = 20 log10(A_IF / 31.62 uV).
+- **s11**: AC, S11 = 2 V(port)/EMF - 1 over 2400-2483.5 MHz, chain on (op) and off (info).
+- **iip3**: run 1 f_LO, run 2 the wanted-channel gain G_w (-80 dBm), run 3 two -50 dBm tones at f_w+3 and
+  f_w+6 MHz (IF 5 and 8 MHz, IM3 at 2 MHz). iip3_dbm = P_in + (P_in - P_IM3,in)/2 with P_IM3,in = P_IM3,out - G_w
+  (IM3 referred to the input through the wanted gain, the BLE intermodulation test that the spec reason
+  quotes). The literal "(P_fund - P_IM3)/2 at the filter output" form is printed as `iip3_out_dbm` (info): it
+  is lower by half the filter's 3 MHz rejection of the fundamental (see "Spec remarks").
+- **irr**: per band edge, f_LO measured, then a -80 dBm wanted tone (f_LO+2 MHz) and an equal image tone
+  (f_LO-2 MHz) in separate runs; irr = 20 log10(A_wanted/A_image) at the 2 MHz IF of the I output. The LO is
+  set by fixed code/VTUNE from the lmv_beh fit (2400: code 011, 0.45 V; 2483.5: code 010, 0.33 V); the measured
+  f_LO is printed (no search: a transistor-level LO run costs ~10 min per us).
+- **wakeup**: run 1 f_LO; run 2 EN rising at 10 ns with a -80 dBm wanted tone present; settle = first upward
+  crossing of 0.891 x final amplitude (later +1 dB excursions checked); MEAS_FAIL when the last window's
+  amplitude still moves by > 0.5 dB. The DC block is 10 pF in this bench (not 100 pF): RFIN is biased by the
+  QLNA through ~10 kohm, and the block's charge time showed up as wake-up time (beh, 100 pF: IF still rising
+  at 8 us: 0.12 mV at 1 us, 1.4 mV at 3 us, 8.2 mV at 8 us against ~30 mV final). A SAW filter is DC-open, so
+  the 10 pF case is the realistic one. State: to be decided by the lead.
+- **nf**: transient-noise method of blocks/lmv/README.md (trnoise source EMF NA = sqrt(4kTR/(2NT)), exactly
+  2^n points after settling, linearize, specwindow none, PSD = mag^2/(2 df), channel 1.5-2.5 MHz; gain from a
+  separate tone run). nf_db is **not measured**: in .tran only trnoise/trrandom sources make noise, so the
+  transistor view's device noise and the (noise-free) behavioural views contribute nothing; the per-device
+  injection of the validated method is written in no block. The bench prints MEAS_FAIL nf_db; the beh view
+  prints `nf_floor_db` (source noise only: folding lower bound). The tr view skips the runs.
+- **mixed**: as gain, with qlna_beh, lmv_beh, tia_beh x2 and the transistor views of rx_ifc and cfilt;
+  the IREF copies are bench sources.
+
+ci/full forms switch on `strcmp isfull $mode full` (0 = full).
+
+## Measured (ngspice 45; only what was run; the blocks were changing during the session, times in UTC)
+Transistor view, `make bench ... CORNERS=ci`, ci form (03:10):
+| corner | vdd_v | idd_ma (op) | s11_max_db |
+|---|---|---|---|
+| tt | 1.20 PASS | 0.797 FAIL | -8.33 FAIL |
+| ss_hot | 1.14 PASS | 0.713 PASS | -7.98 FAIL |
+| ff_cold | 1.26 PASS | 0.892 FAIL | -8.50 FAIL |
+
+(s11 by hand at 02:41 with the QLNA of that time, tt: -34.1 dB on, -34.8 dB off; the QLNA has changed since.)
+
+Transistor view, gain bench ci form, tt, `make bench BLOCK=rx CORNERS=tt VIEW=tr BENCH=gain` (03:16-03:27,
+667 s wall): lo_amp_v 0.290, fosc_mhz 2403.15, idd_osc_ma 0.761, **gain_db 21.51 FAIL** (>= 50), gainq_db 24.57,
+iq_phase_deg 76.65. ss_hot (03:27-03:36, 559 s): lo_amp_v 0.207, fosc_mhz 2397.8, idd_osc_ma 0.700, **gain_db 17.34 FAIL**, gainq_db 18.76, iq_phase_deg 57.8.
+nf bench (tr, ci corners): MEAS_FAIL rows (not measured, see method).
+
+Earlier, the same bench by hand (deck from the template with the placeholders substituted,
+started 02:39 with the tank/LMV of that time), 19 min 12 s wall:
+lo_amp_v 0.290, fosc_mhz 2402.75, idd_osc_ma 0.760, **gain_db 20.85 FAIL** (>= 50), gainq_db 24.13,
+iq_phase_deg 76.4.
+
+Behavioural view, tt, ci form, `make bench BLOCK=rx CORNERS=tt VIEW=beh BENCH=<b>` (03:08-03:18 UTC, lmv_beh of
+that time: f_LO 2404.9 MHz, 0.293 V); earlier hand runs (02:40-03:05, lmv_beh 2393 MHz / 0.234 V) in brackets:
+| metric | value | run time |
+|---|---|---|
+| gain_db | 64.21 (59.74) | 36 s (52 s) |
+| iq_phase_deg / gainq_db | 90.05 / 64.15 (89.87 / 59.70) | |
+| s11_max_db | (-21.4, hand) | 0.4 s |
+| iip3_dbm (IM3 referred through G_w) | -36.37 (-35.3); iip3_out_dbm -48.41; gain_5mhz_db 40.19, gain_w_db 64.28 | 72 s |
+| irr_2400_db / irr_2483_db | 35.62 / 29.52 at f_LO 2412.4 / 2493.4 MHz (34.4 / 28.6 at 2400.8 / 2481.8 MHz) | (133 s) |
+| lo_settle_us / if_settle_us | 0.203 / 4.08 (10 pF DC block, 6 us run) | 87 s |
+| mixed_gain_db (cfilt + rx_ifc tr) | 41.21 (40.06); all-beh chain 64.21 | (227 s) |
+| idd_ma | 0.067 (behavioural sources take the stack current from ideal sources: not a spec view) | 0.3 s |
+
+Note the fixed irr LO settings no longer hit the band edges after the lmv_beh re-fit (2412/2493 MHz): the codes
+were chosen from the earlier fit; a per-corner LO search (two LO runs) is the fix for the full form.
+Further rows of the make runs: see build/results.csv (block rx).
+
+## Run times and the CI budget
+- tr: dc 1 s, s11 1.3 s per corner; gain ci 11-19 min per corner (667 s via make at tt) (the chain transient runs at ~11 min per
+  simulated us on one core at 20 ps); iip3 (3 runs), irr (6 runs per sample), wakeup, nf would be 30-60 min each.
+  **The CI budget (~15 min for `make bench BLOCK=rx CORNERS=ci VIEW=tr,beh MC=ci`) cannot be met by the
+  transistor chain transients**: a 2 MHz IF needs >= 1 IF period (0.5 us) after ~1.5 us of LO start-up and
+  filter settling, at <= 20 ps steps for a 2.4 GHz LO. Options for the lead: run the tr transients only in the
+  sign-off job; or a faster LO model for CI.
+- beh: 0.3 s (dc) to ~4 min (mixed); irr x (3 corners + 5 MC) ~18 min alone.
+
+## Open problems
+1. Transistor chain gain 20.9 dB at tt (limit 50). The LO amplitude in the chain was 0.29 V (lmv_amp row asks
+   0.4 V); I/Q phase at the IF 76 deg and 3.3 dB I/Q gain difference (beh: 90.0 deg, 0.06 dB).
+2. Mixed chain gain 41.2 dB (cfilt + rx_ifc transistor views) vs 64.2 dB all-beh: a 23 dB gap. Isolated by
+   hand (03:20, tt): rx_ifc in the transistor view with cfilt_beh gives 63.8 dB (I/Q phase 89.5 deg), so the
+   gap is **cfilt transistor view vs cfilt_beh in the chain context** (the cfilt block benches agree at ~30.5 dB
+   with a clean 0.30 V CM drive). Suspect: the LO feedthrough (~2 mV differential at 2.4 GHz at the TIA
+   outputs in the behavioural chain, passed by rx_ifc) reaching the filter's PMOS input pairs, which the
+   behavioural filter ignores. For the cfilt designer / the agreement check.
+3. idd_ma 0.797 (tt) / 0.892 (ff_cold) > 0.75 mA: the stack current (2 x ~0.27 mA QLNA) + TIA loads/CMFB +
+   filter + 60 uA of bias copies.
+4. s11 -8.0..-8.5 dB with the block of 03:10 (was -34 dB at 02:41): QLNA input changed; the fixture is fixed.
+5. nf_db not measured (device-noise injection missing in every block). The beh nf_floor_db run (ci form,
+   2^17 points at 20 ps with trnoise) had not finished after 11.5 min wall and was stopped by me to free a
+   simulation slot: nf_floor_db is unmeasured and the bench's beh branch is untested beyond the LO run.
+6. The IF wake-up depends on the RFIN DC block (see wakeup).
+7. TIA output CM vs filter input window: solved by rx_ifc (AC coupling), not by the blocks.
+
+## Spec remarks (for the lead)
+- rx_iip3 "def" says (P_fund - P_IM3)/2 at the filter output with tones at f_w+3/+6 MHz: the fundamental there
+  is attenuated by the filter's 3 MHz rejection (>= 15 dB, cfilt ~25 dB), which lowers the figure by half of
+  that (beh: -47.5 vs -35.3 dBm). The reason field's arithmetic (IM3 at -94 dBm vs wanted) is the in-band
+  referred form, which iip3_dbm implements; the definition text should say so.
+- rx_wake_if: the result depends on the RF DC block of the fixture; the spec should state it.
