@@ -71,7 +71,18 @@ Each measurement is one row of `build/results.csv`:
 `block,bench,metric,view,corner,value,unit,limit,brief,status`. The checker reads only that file and the spec
 table; it recomputes every verdict, and a spec row with no measurement is a failure.
 
-## Status
-See the block READMEs for measured figures, and `spec/hand_analysis.md` for the milestone-1 analysis. The chain
-(`rx`) benches (gain, NF, IIP3, IRR under MC, wake-up) are not built yet, so `make check` on the whole table
-reports those rows as missing (a failure, by design) until they exist.
+## Status (2026-12-16)
+
+| block | views | CI bench + check | state |
+|---|---|---|---|
+| `tank` | tr, beh | yes | all rows pass at the 11 signoff corners; spiral DRC 0, LVS inductor match, geometry check + planted faults |
+| `cfilt` | tr, beh, pex | yes | all rows pass at the 11 signoff corners and a 30-sample MC; layout DRC 0, LVS match, post-layout rows pass at the ci corners |
+| `qlna` | tr, beh | yes | all rows pass at the ci corners and a 5-sample MC (L-section match fixture in the bench) |
+| `lmv` | tr, beh | bench yes, check known failing | LO amplitude 0.28-0.29 V (< 0.4 V) and conversion gain -18..-26 dB (< -5 dB) fail |
+| `tia` | tr, beh | bench yes, check known failing | transimpedance passes; input impedance rows fail |
+| `rx` (chain) | tr, beh, mixed | no (transistor transients take ~11 min per simulated us) | netlists and benches exist; the transistor chain fails gain, current and S11, and NF/IIP3/IRR/wake-up have no transistor figure yet |
+
+`make test` runs the benches of every block above in short form; the checks of `lmv` and `tia` are listed as
+"known failing" in the suite's summary and run with `DALIR_STRICT=1 make test`. `make check` on the whole
+table fails, by design, until the chain rows are measured and pass. See the block READMEs for the measured
+figures and `spec/hand_analysis.md` for the milestone-1 analysis.
