@@ -17,9 +17,15 @@
 # Exit status: 0 pass, 1 check failed, 2 tool/usage error.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set pdk  [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    puts stderr "layout.tcl: PDK_ROOT is not set (export PDK_ROOT=/path/to/pdks holding ihp-sg13g2)"; exit 2
+}
+set pdk $env(PDK_ROOT)
 set kit  $pdk/ihp-sg13g2
 set magicrc $kit/libs.tech/magic/ihp-sg13g2.magicrc
+if {![file exists $magicrc]} {
+    puts stderr "layout.tcl: IHP SG13G2 kit not found: missing $magicrc (check PDK_ROOT=$pdk)"; exit 2
+}
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 source $root/flow/layout/netlist.tcl
 
