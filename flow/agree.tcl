@@ -7,8 +7,7 @@ namespace eval agree {}
 
 proc agree::run {blocks} {
     set res [results::read]
-    set idx [dict create]
-    foreach r $res { dict set idx [join [list [dict get $r block] [dict get $r metric] [dict get $r view] [dict get $r corner]] |] $r }
+    set idx [results::index $res]
     set rows {}
     set drop {}
     foreach s $spec::rows {

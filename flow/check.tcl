@@ -18,8 +18,7 @@ proc check::run {opts} {
     set cset [corners::expand [dict get $opts corners]]
 
     # index results by block|metric|view|corner
-    set idx [dict create]
-    foreach r $res { dict set idx [join [list [dict get $r block] [dict get $r metric] [dict get $r view] [dict get $r corner]] |] $r }
+    set idx [results::index $res]
 
     set fails 0
     set passes 0

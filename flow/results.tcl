@@ -91,3 +91,12 @@ proc results::take_lock {lock} {
     close $fh
     return 1
 }
+
+# Index rows by "block|metric|view|corner" (used by the checker and the agreement step)
+proc results::index {rows} {
+    set idx [dict create]
+    foreach r $rows {
+        dict set idx [join [list [dict get $r block] [dict get $r metric] [dict get $r view] [dict get $r corner]] |] $r
+    }
+    return $idx
+}
