@@ -24,6 +24,7 @@
 * im3_slope (~3 = weakly nonlinear region) give the real figure.
 * Metrics: iip3_dbm (spec), trim_code; full form also iip3_m30_dbm iip3_m25_dbm im3_slope (info).
 @LIBS@
+.include @ROOT@/blocks/qlna/qlna_fixture.spice
 @INCLUDE@
 .temp @TEMP@
 .option temp=@TEMP@
@@ -35,8 +36,7 @@ VTONE1 src tone2 DC 0 AC 1 SIN(0 2m 2440e6 0 0 0)
 VTONE2 tone2 src_dc DC 0 SIN(0 2m 2441e6 0 0 0)
 VBIN src_dc 0 DC 0.43
 RSRC src port 50
-LMATCH port rfin 4.9n
-CSH rfin 0 0.31p
+Xmatch port rfin match_fixture
 * breakpoints at both ends of the DFT window (no effect on the circuit)
 VBRK brk 0 PWL(0 0 31.25n 0 1.03125u 1 1.04u 1)
 RBRK brk 0 1k

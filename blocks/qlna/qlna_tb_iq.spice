@@ -19,6 +19,7 @@
 * idd_ma: both drain currents + VDD pin current (IREF excluded), at the operating point.
 * Metrics: amp_err_db phase_err_deg gm_ms s11_max_db nf_db (tr/pex only) trim_code idd_ma; gmq_ms (info).
 @LIBS@
+.include @ROOT@/blocks/qlna/qlna_fixture.spice
 @INCLUDE@
 .param vsup = @VDD@
 .temp @TEMP@
@@ -28,9 +29,7 @@ VSS vss 0 0
 * ---- source and matching fixture
 VSRC src 0 DC 0 AC 1
 RSRC src port 50
-CBLK port rf_l 100p
-LMATCH rf_l rfin 4.9n
-CSH rfin 0 0.31p
+Xmatch port rfin match_fixture
 * ---- bias and control
 IREF 0 iref 10u
 VEN en 0 @VDD@

@@ -1,5 +1,5 @@
 * rx.spice -- DALIR receiver chain, transistor view: QLNA -> LMV (RF currents into the tails) -> 2 x TIA -> cfilt
-* Pins: RFIN            RF input (external 50 ohm match: series L, see the benches' fixture)
+* Pins: RFIN            RF input (external 50 ohm match: L-section blocks/qlna/qlna_fixture.spice)
 *       OUTI_P OUTI_N OUTQ_P OUTQ_N  filter outputs (I, Q differential; CM ~0.24 V)
 *       IREF            the ONE reference current, 10 uA INTO the pin (rx_bias makes the four block copies)
 *       EN              enable (high = on) for every block

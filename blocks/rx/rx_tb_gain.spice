@@ -2,7 +2,7 @@
 * BENCH: chain gain_db (filter I output at 2 MHz IF over the 50 ohm port amplitude), free-running LO measured first
 * VIEWS: tr beh
 *
-* Fixture (ideal, bench only): 50 ohm source -> 100 pF DC block -> 3.3 nH series L -> RFIN (the QLNA bench's
+* Fixture (ideal, bench only): 50 ohm source -> match fixture blocks/qlna/qlna_fixture.spice (100 pF, 4.9 nH series, 0.31 pF shunt) -> RFIN (the QLNA bench's
 *   stated match); IREF 10 uA into the chain's one IREF pin; EN = VDD from t = 0; LMV code 011, VTUNE = VDD/2;
 *   QLNA trim 011; filter trim per corner (cfilt/README.md). Fixed kick 20 uA x 1 ns on the I tank at 2 ns.
 *   Trapezoidal, max step = tstep (20 ps ci, 10 ps full).
@@ -14,6 +14,7 @@
 *   and the I/Q phase (positive IF: Q lags I by 90 deg), lo_amp_v, fosc_mhz.
 *   ci: LO run 0.8 us, tw0 1.2 us, twin 0.5 us (1 IF period); full: LO run 2 us, tw0 3 us, twin 2 us (4 periods).
 @LIBS@
+.include @ROOT@/blocks/qlna/qlna_fixture.spice
 @INCLUDE@
 .temp @TEMP@
 .option temp=@TEMP@
@@ -38,8 +39,7 @@ Ikick loi_p loi_n pwl(0 0 2n 0 2.1n 20u 3n 20u 3.1n 0)
 V1 src1 0 dc 0 sin(0 0 2.4e9)
 V2 src src1 dc 0 sin(0 0 2.4e9)
 RSRC src port 50
-CBLK port rf_l 100p
-LMATCH rf_l rfin 3.3n
+Xmatch port rfin match_fixture
 XDUT rfin outi_p outi_n outq_p outq_n iref en vtune b2 b1 b0 trim2 trim1 trim0 ft4 ft3 ft2 ft1 ft0 loi_p loi_n vdd 0 @DUT@
 VEN en 0 @VDD@
 .control

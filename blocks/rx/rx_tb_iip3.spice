@@ -2,7 +2,7 @@
 * BENCH: iip3_dbm: two -50 dBm tones at f_w+3 and f_w+6 MHz (f_w = f_LO + 2 MHz), 2*f1-f2 = f_w
 * VIEWS: tr beh
 *
-* Fixture and settings as rx_tb_gain.spice (50 ohm, 100 pF, 3.3 nH series L; IREF 10 uA; LMV 011, VTUNE VDD/2;
+* Fixture and settings as rx_tb_gain.spice (50 ohm, qlna_fixture.spice L-section; IREF 10 uA; LMV 011, VTUNE VDD/2;
 *   QLNA trim 011; filter trim per corner; kick 20 uA x 1 ns at 2 ns; trapezoidal, max step = tstep).
 * Run 1: free-running f_LO (40 zero crossings). Run 2: one -80 dBm tone at f_w: wanted-channel gain G_w
 *   (IF at 2 MHz, V(OUTI_P,OUTI_N)). Run 3: two -50 dBm tones (port amplitude 1 mV each, EMF 2 mV) at f_w+3 and
@@ -15,6 +15,7 @@
 *   Window: 2, 5 and 8 MHz are all on the DFT grid when twin is a multiple of 1 us.
 *   ci: LO 0.8 us, tw0 1.2 us, twin 1 us; full: LO 2 us, tw0 3 us, twin 2 us.
 @LIBS@
+.include @ROOT@/blocks/qlna/qlna_fixture.spice
 @INCLUDE@
 .temp @TEMP@
 .option temp=@TEMP@
@@ -39,8 +40,7 @@ Ikick loi_p loi_n pwl(0 0 2n 0 2.1n 20u 3n 20u 3.1n 0)
 V1 src1 0 dc 0 sin(0 0 2.4e9)
 V2 src src1 dc 0 sin(0 0 2.4e9)
 RSRC src port 50
-CBLK port rf_l 100p
-LMATCH rf_l rfin 3.3n
+Xmatch port rfin match_fixture
 XDUT rfin outi_p outi_n outq_p outq_n iref en vtune b2 b1 b0 trim2 trim1 trim0 ft4 ft3 ft2 ft1 ft0 loi_p loi_n vdd 0 @DUT@
 VEN en 0 @VDD@
 .control

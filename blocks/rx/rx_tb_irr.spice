@@ -3,7 +3,7 @@
 * VIEWS: tr beh
 * MC: yes
 *
-* Fixture and settings as rx_tb_gain.spice (50 ohm, 100 pF, 3.3 nH series L; IREF 10 uA; QLNA trim 011; filter
+* Fixture and settings as rx_tb_gain.spice (50 ohm, qlna_fixture.spice L-section; IREF 10 uA; QLNA trim 011; filter
 *   trim per corner, 12 for MC; kick 20 uA x 1 ns at 2 ns; trapezoidal, max step = tstep).
 * LO settings (fixed, from the behavioural view's fit, lmv_beh: f = 2393.3 MHz + 75 MHz*(3-code) - 50 MHz/V*(VTUNE-0.6)):
 *   2400 edge: code 011, VTUNE 0.45 V (beh 2400.8 MHz);  2483.5 edge: code 010, VTUNE 0.33 V (beh 2481.8 MHz).
@@ -15,6 +15,7 @@
 *   irr_db = 20 log10(A_wanted / A_image).
 *   ci: LO 0.6 us, tw0 1.5 us, twin 0.5 us; full: LO 1.5 us, tw0 3 us, twin 2 us.
 @LIBS@
+.include @ROOT@/blocks/qlna/qlna_fixture.spice
 @INCLUDE@
 .temp @TEMP@
 .option temp=@TEMP@
@@ -39,8 +40,7 @@ Ikick loi_p loi_n pwl(0 0 2n 0 2.1n 20u 3n 20u 3.1n 0)
 V1 src1 0 dc 0 sin(0 0 2.4e9)
 V2 src src1 dc 0 sin(0 0 2.4e9)
 RSRC src port 50
-CBLK port rf_l 100p
-LMATCH rf_l rfin 3.3n
+Xmatch port rfin match_fixture
 XDUT rfin outi_p outi_n outq_p outq_n iref en vtune b2 b1 b0 trim2 trim1 trim0 ft4 ft3 ft2 ft1 ft0 loi_p loi_n vdd 0 @DUT@
 VEN en 0 @VDD@
 .control

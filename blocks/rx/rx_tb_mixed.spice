@@ -12,6 +12,7 @@
 *   Compare with gain_db of rx_tb_gain (beh: all behavioural; tr: all transistor).
 *   ci: LO 0.8 us, tw0 1.2 us, twin 0.5 us; full: LO 2 us, tw0 3 us, twin 2 us.
 @LIBS@
+.include @ROOT@/blocks/qlna/qlna_fixture.spice
 .include @ROOT@/blocks/qlna/qlna_beh.spice
 .include @ROOT@/blocks/lmv/lmv_beh.spice
 .include @ROOT@/blocks/tia/tia_beh.spice
@@ -39,8 +40,7 @@ Ikick loi_p loi_n pwl(0 0 2n 0 2.1n 20u 3n 20u 3.1n 0)
 V1 src1 0 dc 0 sin(0 0 2.4e9)
 V2 src src1 dc 0 sin(0 0 2.4e9)
 RSRC src port 50
-CBLK port rf_l 100p
-LMATCH rf_l rfin 3.3n
+Xmatch port rfin match_fixture
 IRQ 0 iref_lna 10u
 IRTI 0 iref_tiai 10u
 IRTQ 0 iref_tiaq 10u

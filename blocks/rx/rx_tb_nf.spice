@@ -19,6 +19,7 @@
 * Statistics: 2^17 points at 20 ps (ci: df = 381 kHz, 3 bins in the channel, +-~35 % one-sigma on the PSD,
 *   i.e. +-1.5 dB); full: 2^19 points at 10 ps (df = 191 kHz, 5 bins, +-~1 dB). Settling ts = 1.5 us (ci) / 3 us.
 @LIBS@
+.include @ROOT@/blocks/qlna/qlna_fixture.spice
 @INCLUDE@
 .temp @TEMP@
 .option temp=@TEMP@
@@ -43,8 +44,7 @@ Ikick loi_p loi_n pwl(0 0 2n 0 2.1n 20u 3n 20u 3.1n 0)
 V1 src1 0 dc 0 sin(0 0 2.4e9)
 V2 src src1 dc 0 trnoise(0 10p 0 0)
 RSRC src port 50
-CBLK port rf_l 100p
-LMATCH rf_l rfin 3.3n
+Xmatch port rfin match_fixture
 XDUT rfin outi_p outi_n outq_p outq_n iref en vtune b2 b1 b0 trim2 trim1 trim0 ft4 ft3 ft2 ft1 ft0 loi_p loi_n vdd 0 @DUT@
 VEN en 0 @VDD@
 .control

@@ -2,13 +2,14 @@
 * BENCH: s11_max_db at RFIN (AC, 50 ohm reference) with the LMV on (chain enabled) and, as info, off
 * VIEWS: tr beh
 *
-* Fixture (ideal, bench only): 50 ohm source (EMF AC 1 V) -> 100 pF DC block -> 3.3 nH series L -> RFIN (the
+* Fixture (ideal, bench only): 50 ohm source (EMF AC 1 V) -> match fixture blocks/qlna/qlna_fixture.spice (100 pF, 4.9 nH series, 0.31 pF shunt) -> RFIN (the
 *   QLNA bench's stated match; one value for every corner). S11 = 2 V(port)/EMF - 1 at the port before the
 *   DC block. Chain enabled (EN = VDD): the AC analysis linearises the chain at its operating point (for the
 *   LMV this is the non-oscillating equilibrium: the QLNA drains see the LMV tail impedance, which sets the
 *   Miller feedback to the input). Info: s11_off_max_db with EN = 0 (everything off).
 *   ci: 18 points over the band; full: 85 points.
 @LIBS@
+.include @ROOT@/blocks/qlna/qlna_fixture.spice
 @INCLUDE@
 .temp @TEMP@
 .option temp=@TEMP@
@@ -29,8 +30,7 @@ VF1 ft1 0 0
 VF0 ft0 0 0
 VSRC src 0 DC 0 AC 1
 RSRC src port 50
-CBLK port rf_l 100p
-LMATCH rf_l rfin 3.3n
+Xmatch port rfin match_fixture
 XDUT rfin outi_p outi_n outq_p outq_n iref en vtune b2 b1 b0 trim2 trim1 trim0 ft4 ft3 ft2 ft1 ft0 loi_p loi_n vdd 0 @DUT@
 .control
 @MCSEED@

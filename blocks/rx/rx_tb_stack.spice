@@ -6,7 +6,7 @@
 *   (stack_gain_db, stack_iip3_dbm, stack_nf_db, stack_idd_ma, plus fosc/amplitude of the free-running LO).
 * Files: includes blocks/qlna/qlna.spice, blocks/lmv/lmv.spice, blocks/tia/tia.spice and the tank files
 *   itself (@INCLUDE@ is left out on purpose: a future blocks/rx/rx.spice would define the same subcircuits).
-* Fixture (ideal, bench only): 50 ohm source -> 100 pF DC block -> 3.3 nH series L -> RFIN (the QLNA bench's
+* Fixture (ideal, bench only): 50 ohm source -> match fixture blocks/qlna/qlna_fixture.spice (100 pF, 4.9 nH series, 0.31 pF shunt) -> RFIN (the QLNA bench's
 *   stated match); IREF = 10 uA each for the QLNA and the two TIAs; QLNA trim code 1; LMV mid code 011,
 *   VTUNE = VDD/2; EN = VDD from t = 0 (operating point with everything on: the QLNA input bias charges
 *   through the 100 pF fixture DC block with ~1 us, so an EN edge would spend the ci window on that -- the
@@ -23,6 +23,7 @@
 *   (see README_stack.md: the device-noise injection of the validated method is not implemented for the
 *   LMV switches, so stack_nf_db is reported as not measured).
 .title rx_tb_stack
+.include @ROOT@/blocks/qlna/qlna_fixture.spice
 @LIBS@
 .include @ROOT@/blocks/tank/tank.spice
 .include @ROOT@/blocks/qlna/qlna.spice
@@ -47,8 +48,7 @@ IRTQ  0 iref_tq 10u
 V1    src1 0 dc 0 sin(0 0 2.4e9)
 V2    src  src1 dc 0 sin(0 0 2.4e9)
 RSRC  src  port 50
-CBLK  port rf_l 100p
-LMTCH rf_l rfin 3.3n
+Xmatch port rfin match_fixture
 Ikick loi_p loi_n pwl(0 0 15n 0 15.1n 20u 16n 20u 16.1n 0)
 XQ   rfin out_i out_q iref_q en trim2 trim1 trim0 vdd 0 qlna
 XL   out_i out_q ifi_p ifi_n ifq_p ifq_n loi_p loi_n en vtune b2 b1 b0 vdd 0 lmv

@@ -62,7 +62,7 @@ IREF -> rx_bias -> iref_lna, iref_tiai, iref_tiaq, iref_flt (10 uA each);  EN ->
 
 ## Benches: method
 Common fixture (ideal, bench only): 50 ohm source (two series generators for two tones), 100 pF DC block,
-3.3 nH series L (the QLNA bench's stated match), IREF 10 uA into the one IREF pin (excluded from idd_ma),
+the L-section of blocks/qlna/qlna_fixture.spice (100 pF, 4.9 nH series, 0.31 pF shunt; the QLNA bench's stated match), IREF 10 uA into the one IREF pin (excluded from idd_ma),
 LMV code 011 and VTUNE = VDD/2 (irr: per edge), QLNA trim 011, filter trim per corner from cfilt/README.md
 (tt 12, ss_hot 30, ff_cold 1, ...; 12 for MC), fixed kick 20 uA x 1 ns on the I tank, trapezoidal, max step =
 tstep (20 ps ci, 10 ps full). Tone amplitudes are port amplitudes of a matched source (EMF/2).

@@ -14,7 +14,7 @@ VDD -- TIA loads (PMOS, CMFB) -- OUT_P/N
         QLNA input device (OUT_I)                     VSS
 ```
 
-Fixture: 50 ohm source, 100 pF DC block, 3.3 nH series L (the QLNA bench's stated match); IREF 10 uA to the
+Fixture: 50 ohm source, 100 pF DC block, the L-section of blocks/qlna/qlna_fixture.spice; IREF 10 uA to the
 QLNA and to each TIA; QLNA trim code 1; LMV code 011, VTUNE = VDD/2; EN edge at 10 ns and a fixed kick.
 
 Metrics (all info rows): `stack_idd_ma` (VDD current, IREFs excluded), `stack_lo_amp_v`, `stack_fosc_mhz`,

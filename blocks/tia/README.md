@@ -1,4 +1,4 @@
-# tia -- common-gate TIA with series gate resistor Rx (paper Fig. 13.6.3)
+# tia -- common-gate TIA with gate resistors (paper Fig. 13.6.3) and a differential gm-boost amplifier
 
 Files
 - `tia.spice` -- transistor view, `.subckt tia IN_P IN_N OUT_P OUT_N IREF EN VDD VSS` (sg13_lv_nmos/pmos, rppd, cap_cmim).
@@ -7,61 +7,110 @@ Files
   `zcm_ohm`, `idd_ma`, `vin_dc_v`, `vout_dc_v`, `onoise_nv`, `inoise_pa` (tr: .noise), full form adds
   `zcm_max_ohm`, `zin_diff_max_ohm` over 1 kHz..10 GHz.
 
-## Circuit
+## Circuit (issue 3 revision: differential gm-boost amplifier added)
 
-- Input pair mcg_p/mcg_n (sg13_lv_nmos 40u/0.13u, ng 8): sources = IN_P/IN_N, which sit on the LMV PMOS
-  sources and carry the whole stack current (QLNA -> LMV -> TIA, 0.12 mA per side): the TIA shares its
-  bias current completely with the LNA (paper). Gates tied at `gate_cg`, one Rx (rppd 0.5x4 um, ~2 kohm,
-  plus the enable switch) to `vg_en` = VDD when EN. Differential: gate_cg is a virtual ground,
-  Zin = 2/(gm+sCgs) in the ideal; common mode: Rx with Cgs makes the active inductor.
-- Gate at VDD: the LMV IF node then sits as high as possible, VDD - Vgs(CG) = 0.68 V (tt), 0.61 V (ss_hot),
-  0.75 V (ff_cold); every 0.1 V here is 0.1 V more Vds for the LMV pairs.
-- Load: PMOS current sources (200u/0.5u, ng 12) mirrored x12 from a CMFB diode, differential rppd load
-  2 x ~9 kohm (rppd w 1 um, l 35 um) whose centre tap is the CM sense. A resistor load would need
-  I*R >= 10/(gm/I) ~ 0.45 V to give zt/Zin >= 10 and does not fit under 1.14 V with the CG Vds.
-- CMFB: NMOS pair (4u/0.5u), tail 20 uA mirrored from IREF (10 uA, 1:2), reference ~0.87*VDD from an rppd
-  divider (off when EN = 0). One high-impedance node (OUT); the mirror node is a diode.
-- 1 pF cap_cmim from each output to VSS: LO leakage filter; it also keeps the CG drains quiet at the LO
-  (the CM input phase improved from -28 deg to -2 deg with it).
-- EN = 0: CG gates to VSS, CMFB tail and divider off.
+- Input pair mcg_p/mcg_n (sg13_lv_nmos 36u/0.13u, ng 6; was 40u ng 8): sources = IN_P/IN_N, which sit on
+  the LMV PMOS sources and carry the whole stack current (QLNA -> LMV -> TIA, 0.12 mA per side): the TIA
+  shares its bias current with the LNA (paper). The gates are now split: gate_p/gate_n, each with its own
+  DC path rg_p/rg_n (rppd 0.5x400 um, ~205 kohm) to `vg_en` = VDD when EN, so gate DC = VDD as before.
+- Boost amplifier (new): NMOS pair map/man (8u/0.13u, ng 2) with gates on IN_P/IN_N, tail ~10 uA mirrored
+  from IREF (1:1), rppd loads 0.5x100 um (~51 kohm; aux_p/aux_n at 0.94 V tt), outputs AC coupled into
+  the CG gates by cc_p/cc_n (cap_cmim 36x36 um, ~1.9 pF). At the IF the gate moves by -A*v(IN), A ~ 4:
+  Zin_diff = 2(1+R_L/ro)/(gm(1+A)) drops from 1.8 kohm to 0.45 kohm with zt unchanged (zt is set by the load;
+  all input current still flows through the CG). High-pass corner rg*cc ~ 0.4 MHz (|Zin_diff| 506 ohm at
+  1 MHz, 479 ohm at 3 MHz, tt). A tail cap ct (1 pF) makes the pair also invert a common-mode input at
+  2.44 GHz; its output node is capacitive there, so it drives the gate ~90 deg behind and opposite to the
+  source: an inductive CM input term (this and the gate-resistor effect are the CM active inductor).
+- Why AC coupling: a DC-coupled boost (regulated-cascode style) needs the aux output, i.e. the CG gate, a
+  load drop below VDD; every 0.1 V there is 0.1 V off V(IN), which has only 16 mV of margin at ss_hot.
+- Gate at VDD: the LMV IF node sits at VDD - Vgs(CG) = 0.678 V (tt), 0.605 V (ss_hot), 0.746 V (ff_cold)
+  (limit >= VDD-0.55 V = 0.65 / 0.59 V). This sets the minimum CG width: 28u gives 0.586 V at ss_hot, 32u
+  0.590 V; 36u is the narrowest with margin.
+- Load (unchanged): PMOS current sources (200u/0.5u, ng 12) mirrored x12 from a CMFB diode, differential
+  rppd load 2 x ~9 kohm (rppd w 1 um, l 35 um) whose centre tap is the CM sense.
+- CMFB (unchanged): NMOS pair (4u/0.5u), tail 20 uA mirrored from IREF (10 uA, 1:2), reference ~0.87*VDD
+  from an rppd divider (off when EN = 0).
+- 1 pF cap_cmim from each output to VSS (unchanged): LO leakage filter; it also keeps the CG drains quiet
+  at the LO (less drain cap makes zcm more capacitive: swept 0..1.6 pF, see below).
+- EN = 0: CG gates to VSS, CMFB and boost tails off.
 
 ## Measured (make bench BLOCK=tia CORNERS=ci VIEW=tr,beh, ci form)
 
 | corner | view | zin_diff_ohm | zcm_phase_deg | zt_kohm | zcm_ohm | idd_ma | V(IN) / V(OUT) |
 |---|---|---|---|---|---|---|---|
-| tt | tr | 1794.7 | -1.63 | 11.73 | 666.8 | 0.280 | 0.679 / 1.017 |
-| ss_hot | tr | 1908.9 | -2.83 | 12.58 | 694.2 | 0.278 | 0.606 / 0.953 |
-| ff_cold | tr | 1541.6 | -0.12 | 10.48 | 646.1 | 0.283 | 0.747 / 1.078 |
-| tt / ss_hot / ff_cold | beh | 1794 / 1950 / 1614 | -1.68 | 11.70 / 12.67 / 10.58 | 666.4 | -- | 0.679 / 1.017 |
+| tt | tr | 444.7 | -7.97 | 11.73 | 569.0 | 0.290 | 0.678 / 1.017 |
+| ss_hot | tr | 477.0 | -9.15 | 12.58 | 585.5 | 0.287 | 0.605 / 0.953 |
+| ff_cold | tr | 362.2 | -6.37 | 10.48 | 553.2 | 0.293 | 0.746 / 1.078 |
+| tt / ss_hot / ff_cold | beh | 444 / 485 / 396 | -7.97 | 11.70 / 12.67 / 10.58 | 568.8 | -- | 0.679 / 1.017 |
 
-Output noise (tr, .noise at 2 MHz): 63 nV/rtHz differential, 5.4 pA/rtHz input referred (tt); 69 nV/rtHz,
-5.5 pA/rtHz (ss_hot). Full form (ss_hot, by hand): no CM resonance peak (max |Zcm| 703 ohm over 1 kHz-10 GHz),
-max |Zin_diff| 1.92 kohm.
+Boost current (lead's decision, second pass of issue 3): the helper's first version used a 36 uA boost tail
+(1:4, 12.8 kohm loads): zin 485 / 514 / 417 ohm and zcm +8.7 / +6.5 / +10.8 deg -- still far from +30 deg,
+and the two TIAs' 72 uA would push the chain further over its 0.75 mA budget (rx_current, a brief limit,
+already 0.80 mA at tt). 10 uA (1:1) with 4x the load resistance keeps the IF gain A and so zin
+(445 / 477 / 362 ohm) and saves 52 uA in the chain; the CM phase falls back to -6 .. -9 deg. Neither
+point meets tia_zcm; the table below shows it would need >= 0.1 mA per TIA.
+Previous design (same bench): zin_diff 1795 / 1909 / 1542 ohm, zcm -1.6 / -2.8 / -0.1 deg.
+`make agree BLOCK=tia`: zt gaps 0.25 / 0.71 / 0.95 %. Output noise (tr, .noise at 2 MHz): 63 / 69 / 54
+nV/rtHz, 5.4 / 5.5 / 5.2 pA/rtHz (unchanged: with the bench's ideal current drive the boost amplifier's
+noise only moves the sources; with the LMV's finite output impedance in the chain it will add some).
+Full form (by hand, scratch bench): Re(Zcm) >= 178 ohm and Re(Zin_diff) >= 279 ohm over 1 kHz..10 GHz at
+the three ci corners (passive, so no oscillation with a passive source); max |Zcm| 522-561 ohm (no
+resonance peak); max |Zin_diff| 1.55-1.93 kohm at DC, below the high-pass corner.
+Supply current: +10 uA from VDD (boost tail, IREF x 1); total TIA 0.290 mA at tt incl. the 0.24 mA stack current.
 
-Spec rows: tia_gain PASS (zt >= 10 kohm at the three corners); tia_zin FAIL (1.5-1.9 kohm > 1 kohm);
-tia_zcm FAIL (-0.1 .. -2.8 deg, capacitive, limit >= 30 deg).
+Spec rows: tia_zin PASS (362-477 ohm, tr; 396-485 ohm, beh); tia_gain PASS (10.48-12.58 kohm);
+tia_zcm FAIL (-6.4 .. -9.2 deg with the 10 uA boost; +6.5 .. +10.8 deg with 36 uA; limit >= 30 deg).
+The noise and full-form figures above the boost-current note were taken on the 36 uA version.
 
-## Why zin and zcm fail (numbers)
+## Why zcm still fails (numbers, issue 3)
 
-- Zin: a CG stage with a load R_L has Zin = (1/gm)(1 + R_L/ro) per side. At 0.12 mA the CG has
-  gm = 2.17 mS (gm/Id 18) and gds = 0.22 mS (ro 4.6 kohm at Vds 0.35 V, L = 0.13 um). zt >= 10 kohm needs
-  R_L ~5-6 kohm per side, so Zin_diff = 2*(1 + 5.5k/4.6k)/2.17 mS ~ 2 kohm. Zin_diff <= 1 kohm with
-  zt >= 10 kohm needs gm*ro >= ~30 at gm >= 3 mS. Tried: L 0.2-1 um, W 20-240 um, a lowered gate bias
-  (IREF x R drop) for more Vds: best 1.19 kohm (160u/0.5u, 0.61 V input level, zcm -49 deg). Not met.
-- Zcm: per side Y = (gm + sCgs)(1 + sRx Cg)/(1 + sRx(Cgs + Cg)), Cg = gate-node C to ground. The lag
-  (inductive part) is at most atan(sqrt(r)) - atan(1/sqrt(r)) with r = (Cgs + Cg)/Cg; on sg13_lv_nmos at
-  L = 0.13 um the gate-drain overlap equals the gate-source overlap (17.6 fF vs 18.2 fF at W = 40 um,
-  intrinsic Cgs 6.4 fF), so r ~ 2.3 -> at most +23 deg, minus atan(wCgs/gm) ~ 10 deg at 2.44 GHz.
-  Longer L raises r but lowers gm/Cgs equally. Sweeps of Rx (0.5-60 um of rppd) never gave a positive
-  phase at 2440 MHz; the circuit is inductive between ~10 MHz and ~300 MHz (+48 deg at 100 MHz).
-  I believe >= 30 deg at 2440 MHz is not reachable with a CG + Rx at 0.12 mA on this process; the lead
-  should revisit the limit (e.g. a resonance/CM-impedance check at the LMV node in the chain instead).
+Per side, with the gate node driven by an inverting stage of transconductance gm_a into its capacitance:
+v_g/v_s = Cgs/Ctot + j*gm_a/(w*Ctot), and Y = gm*(k - j*a) + w*Cgs*a + j*w*(Cgs*k + Cin), with
+k = Cg/Ctot (Cg = gate-node C to AC ground: CG gate-drain overlap, aux drain, resistor parasitics),
+a = gm_a/(w*Ctot). The lag needs gm_a well above w*Cg and must beat w*Cin (CG source junction, aux gate).
+
+Checked, all at tt unless stated (scratch sweeps, build/scratch_tia):
+- Lead's knob (a), explicit gate-source cap_cmim (3-5 um square, 14-38 fF) on the old single-gate CG:
+  W 40u: -1.6 -> -3.4 .. -7.6 deg (worse); W 10u: +11.9 -> +17.5 deg best; W 5u: +21.8 deg best. It raises
+  Cgs, but the w*Cgs/gm loss grows with it.
+- Lead's knob (b), narrow CG (old topology, Rx 2-20 um): best +8.9 deg at W 20u, +11.9 at 10u, +14.4 at 5u
+  (Rx 10u); but V(IN) = 0.643 / 0.599 / 0.544 V at tt (limit 0.65): narrow CG fails the LMV level.
+- Drain: series rppd (0.3-1.3 kohm) in the 1 pF RF ground, or smaller / no drain cap (0-1.6 pF, plus a
+  differential cap): never above +10 deg; less drain cap is worse (-11 .. -27 deg at 0 pF).
+- Boost-amplifier current (this topology, CG 36u): Pareto zin_diff / zcm phase at tt, ss_hot, ff_cold:
+
+| boost tail | extra IDD | zin_diff tt / ss / ff (ohm) | zcm tt / ss / ff (deg) |
+|---|---|---|---|
+| 0 (old, 40u) | 0 | 1795 / 1909 / 1542 | -1.6 / -2.8 / -0.1 |
+| ~18 uA | 18 uA | 647 / 690 / 545 | +0.5 / -1.3 / +2.9 |
+| ~27 uA | 27 uA | 541 / 576 / 462 | +5.2 / +3.1 / +7.5 |
+| ~36 uA (chosen) | 36 uA | 485 / 514 / 417 | +8.7 / +6.5 / +10.8 |
+| ~70 uA | 70 uA | 372 / 393 / 314 | +17.7 / +15.2 / +19.6 |
+| ~100 uA | 102 uA | 341 / 361 / 278 | +22.4 / +19.8 / +24.0 |
+| ~130 uA | 134 uA | 350 / 354 / 270 | +22.4 / +20.9 / +23.9 |
+
+  It saturates near +22 deg: the wider aux devices add gate-drain overlap from IN to the aux output
+  (in phase with the source) and source-side capacitance. With an ideal VCCS in place of the pair (scratch
+  only, 1-10 fF node cap) it needs gm_a ~ 1 mS per side for +34..+39 deg, i.e. >= 50 uA per side at
+  gm/Id 20 before any device parasitics: >= 100 uA extra, against a 0.75 mA chain budget.
+- A current-reusing PMOS booster (PMOS CS from VDD, gate on IN, current returned into OUT, RF-coupled to
+  the gate) was tried: its drain capacitance and the current it steals from the load made zcm -2 .. -15
+  deg and zt 4.6-9.3 kohm. Dropped.
+
+Physical reason: the inductive CM term needs an inverting gain on the CG gate at 2.44 GHz, i.e. a
+transconductance that beats w*Cg of the gate node; at L = 0.13 um the gate-drain overlap (~0.45 fF/um)
+is as large as the gate-source capacitance and the CG cannot be narrowed below ~36 um without losing the
+LMV's DC level (V(IN) >= VDD-0.55 V). A passive CG + Rx tops out near +5 deg at W 40u (+10 deg at 20u);
+with the boost amplifier, +30 deg was not reached up to 134 uA extra (saturates at +21 deg at ss_hot); the
+ideal-gm estimate puts the floor at >= 100 uA extra even with parasitic-free devices.
+Options for the lead: revisit the limit (the circuit now gives >= +6.5 deg at all ci corners), trade V(IN) margin for a
+narrower CG, or budget much more TIA current (>= 0.1 mA, and a layout-aware boost stage).
 
 ## Behavioural view
 
-Fitted to the tr view at tt: r_d 897 ohm (Zin_diff/2), zt 11.7 kohm, CM branch r_cm 554 ohm + l_cm 16.3 nH
-with c_cm 47 fF per pin (reproduces 667 ohm, -1.6 deg at 2440 MHz), output pole r_o 1 kohm / c_o 1.6 pF,
+Refit to the tr view (10 uA boost) at tt: r_d 222 ohm (Zin_diff/2), zt 11.7 kohm, CM branch r_cm 478 ohm
++ l_cm 14.0 nH with c_cm 66.9 fF per pin (reproduces 569 ohm, -8.0 deg at 2440 MHz), output pole r_o 1 kohm / c_o 1.6 pF,
 input level 0.679 V at 0.12 mA, output CM 1.017 V. The CM branch is driven by the pins' average and its
-current copied into each pin, so the differential impedance is 2*r_d alone. Corner dependence: r_d +0.15 %/C,
-zt +0.143 %/C through `temper` (a fit to the tr ci corners; a behavioural view sees no process corner, so
-it holds on that corner set only). `make agree BLOCK=tia`: zt gaps <= 1 %. No s_xfer.
+current copied into each pin, so the differential impedance is 2*r_d alone. Corner dependence: r_d
++0.16 %/C, zt +0.143 %/C through `temper` (a fit to the tr ci corners; a behavioural view sees no process
+corner, so it holds on that corner set only; the CM branch has no corner dependence). No s_xfer.
