@@ -25,9 +25,11 @@
 * rppd branches in parallel with XR2, switched to vbias_rf); the I-side C follows with binary-weighted
 * cap_cmim to VSS so that R1*C1 tracks R2*(C2+Cgs) and the phase stays within ~1 deg at every code.
 * Key sizes and why:
-*   XMI/XMQ sg13_lv_nmos W=140u (28 x 5u) L=0.13u: ~0.27 mA each at Vgs ~0.43 V, gm ~5.5 mS (gm/Id ~20,
+*   XMI/XMQ sg13_lv_nmos W=140u (28 x 5u) L=0.13u: ~0.22-0.24 mA each at Vgs ~0.43 V, gm ~5.5 mS (gm/Id ~20,
 *           weak/moderate inversion: most gm per current, and Vdsat ~0.1 V = one overdrive of headroom).
-*   XMB     diode W=5u (one finger of the same 5u unit) L=0.13u: mirror ratio 28, 10 uA -> ~0.27 mA.
+*   XMB     diode W=5.83u L=0.13u: mirror ratio 24, 10 uA -> ~0.22 mA at the bench's 0.40 V drain, 0.24 mA
+*           in the chain (the LMV's design current; ratio 28 gave 0.30 mA per path in the chain and put the
+*           chain over its 0.75 mA budget). Cost: gm 6.3 -> 5.4 mS (tt), NF +0.4 dB.
 *   XR1     rppd w=8u l=5.0u (~171 ohm): I-side series R. XR2 rppd w=8u l=6.83u (~230 ohm): Q-side R, in
 *           parallel with the trim branches (and in series with the ~9 ohm of XCD). w=8u for matching.
 *   XC1     cap_cmim 14.1u x 14.1u (~0.30 pF) + Cgs/Cgd of XMI (~0.17 pF) + trim caps = the I-side C.
@@ -66,7 +68,7 @@ XSQ1 trim_rq1 trim1_b vbias_rf VSS sg13_lv_nmos w=6.17u l=0.13u ng=4
 XRT2 gate_q trim_rq2 VSS rppd w=2u l=4.375u
 XSQ2 trim_rq2 trim2_b vbias_rf VSS sg13_lv_nmos w=12.345u l=0.13u ng=8
 * ---- bias: 10 uA diode, filter, decoupling, DC path to RFIN
-XMB IREF IREF VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XMB IREF IREF VSS VSS sg13_lv_nmos w=5.83u l=0.13u ng=1
 XRF IREF vbias_rf VSS rppd w=0.5u l=40u
 XCD vbias_rf VSS cap_cmim w=70u l=70u
 XRB RFIN vbias_rf VSS rppd w=0.5u l=20u

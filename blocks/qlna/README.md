@@ -41,7 +41,7 @@ The chain netlist (rx) needs the extra pin.
   - The amplitude ratio depends only on R2*C2. So the precise trim is on R2: three binary-weighted rppd branches in parallel with R2, each switched to vbias_rf by an NMOS driven by the inverted bit. A bit = 1 removes conductance.
   - I-side binary-weighted cap_cmim switched to VSS follow the same bits, so R1*C1 tracks and the phase stays within about 1 deg at every code.
   - The bench finds the code per corner and prints `MEAS trim_code`.
-- **Bias:** IREF 10 uA goes into the diode XMB (W = 5u, L = 0.13u, one finger of the same 5 um unit as the signal devices), giving a mirror ratio of 28.
+- **Bias:** IREF 10 uA goes into the diode XMB (W = 5.83u, L = 0.13u), giving a mirror ratio of 24 (v3; v2 had W = 5u, ratio 28, see "v3" below).
   - The diode node reaches vbias_rf through XRF (~20 kohm) and XCD (7.4 pF), which keep the diode noise off gate_q.
   - gate_q is biased through R2. gate_i is biased through R1 and XRB (10 kohm, RFIN to vbias_rf).
   - No ideal elements are used.
@@ -202,3 +202,24 @@ Behavioural fit:
 ## Packages
 
 None installed; only the tools already on the machine were used.
+
+## v3 (session 2): mirror ratio 28 -> 24 for the chain current budget
+
+In the chain the QLNA drains sit at the LMV tail (0.42 V tt, 0.52 V ff_cold), not at the bench's 0.40 V, and
+with ratio 28 the stack carried 0.30 mA per path at tt (0.35 mA at ff_cold): chain idd 0.815 mA at tt against
+rx_current <= 0.75 mA. The LMV is designed for 0.24 mA per path. XMB is now 5.83u (ratio 24): chain idd
+0.727 mA at tt (dc op, tr). The signal devices and the RC network are unchanged.
+
+Measured (make bench BLOCK=qlna CORNERS=ci VIEW=tr,beh MC=5; drains held at 0.40 V):
+
+| corner | gm_ms | gmq_ms | nf_db | s11_max_db | amp_err_db | phase_err_deg | iip3_dbm | idd_ma | trim |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 5.40 | 5.26 | 11.53 | -19.22 | 0.382 | 0.72 | -3.32 | 0.438 | 3 |
+| ss_hot | 5.50 | 5.43 | 11.23 | -18.79 | 0.259 | 1.09 | -3.79 | 0.426 | 0 |
+| ff_cold | 5.44 | 5.38 | 11.69 | -20.32 | 0.253 | 1.02 | -3.02 | 0.444 | 7 |
+| MC 5 (tt) | 4.78-6.25 | 4.90-6.30 | 10.94-12.07 | -20.87..-17.94 | max 0.425 | max 1.57 | | 0.408-0.512 | |
+
+All qlna rows pass (gm >= 5 mS: 8 % margin at tt). Risk: the one-finger diode against 28 fingers gives a
+9 % (1 sigma) current spread in MC (gm 4.78 mS in one of 5 samples: gm is not an MC row, but a larger
+diode / reference current would tighten it). beh refit: gm0 4.645 mS, idc0 0.219 mA (gm 5.40 / 5.40 / 5.42
+mS beh vs 5.40 / 5.50 / 5.44 tr); `make agree BLOCK=qlna` passes (amp gap <= 0.11 dB, phase <= 0.36 deg).
