@@ -10,6 +10,7 @@ CORNERS ?= ci
 MC      ?= 0
 VIEW    ?= tr
 MODE    ?= ci
+BENCH   ?=
 TCLSH   ?= tclsh
 DALIR   := $(TCLSH) flow/dalir.tcl
 # blocks that `make` (the main job) characterises, in both views
@@ -38,8 +39,8 @@ setup: ## idempotent set-up of a fresh machine (tools, kit, build/.spiceinit)
 spec: ## print the spec table: row, definition, limit, the brief's figure, reason
 	@$(DALIR) spec
 
-bench: setup ## run a block's benches: make bench BLOCK=b [CORNERS=ci] [MC=n] [VIEW=tr|beh|pex] [MODE=ci|full]
-	@$(DALIR) bench BLOCK=$(BLOCK) CORNERS=$(CORNERS) MC=$(MC) VIEW=$(VIEW) MODE=$(MODE)
+bench: setup ## run a block's benches: make bench BLOCK=b [CORNERS=ci] [MC=n] [VIEW=tr|beh|pex] [MODE=ci|full] [BENCH=name,...]
+	@$(DALIR) bench BLOCK=$(BLOCK) CORNERS=$(CORNERS) MC=$(MC) VIEW=$(VIEW) MODE=$(MODE) $(if $(BENCH),BENCH=$(BENCH))
 
 check: ## hold build/results.csv against the spec table [BLOCK=b,...] [VIEW=..] [CORNERS=..]; non-zero on FAIL or missing row
 	@$(DALIR) check $(if $(BLOCK),BLOCK="$(BLOCK)") VIEW=$(VIEW) CORNERS=$(CORNERS)

@@ -262,3 +262,27 @@ foreach tv $TR_VIEWS {
         set bad
     } -result {}
 }
+
+# ---------------------------------------------------------------- stack NF bench: replica sizes follow the LMV
+# rx_tb_stacknf.spice reads the LMV switches' channel conductance from replica pairs whose sizes it must
+# copy from lmv.spice (.param wn ngn wp ngp); a resized LMV with a stale bench would give a wrong NF.
+proc spice_params {file names} {
+    set out {}
+    foreach line [split [dalir::read_file $file] \n] {
+        if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> rest]} continue
+        foreach {- k v} [regexp -all -inline {(\w+)\s*=\s*([^\s]+)} $rest] {
+            if {$k in $names} { dict set out $k $v }
+        }
+    }
+    return $out
+}
+test stacknf-replicas {rx_tb_stacknf.spice replica sizes equal lmv.spice's pair sizes} -body {
+    set lmv [spice_params [dalir::path blocks lmv lmv.spice] {wn ngn wp ngp}]
+    set tb  [spice_params [dalir::path blocks rx rx_tb_stacknf.spice] {r_wn r_ngn r_wp r_ngp}]
+    if {[dict size $lmv] != 4 || [dict size $tb] != 4} { error "parameters not found: lmv {$lmv} bench {$tb}" }
+    set diff {}
+    foreach k {wn ngn wp ngp} {
+        if {[dict get $lmv $k] ne [dict get $tb r_$k]} { lappend diff "$k: lmv [dict get $lmv $k], bench [dict get $tb r_$k]" }
+    }
+    set diff
+} -result {}
