@@ -11,16 +11,20 @@
 *   hands the commutated current out as a differential IF current. I and Q need separate tanks: on one
 *   shared tank the I and Q PMOS pairs would both carry (i_I+i_Q)/2. The two tanks are locked in phase by
 *   series R-C links (R damps the anti-phase mode, C blocks IF cross-talk).
-* Headroom: gates are AC coupled (cap_cmim 36x36 um ~1.9 pF, 50 kohm rppd bias) so each pair needs only
+* Headroom: gates are AC coupled (cap_cmim 20x20 um ~0.6 pF, 50 kohm rppd bias) so each pair needs only
 *   ~0.1-0.2 V Vds instead of a full Vgs (~0.45-0.5 V); DC bias from the tank common mode (tcm, two 50 kohm
-*   rppd) through two followers: PMOS gates at tcm - Vgs(NMOS follower 30u), NMOS gates at tcm + Vsg(PMOS
-*   follower 8u), each ~2 uA through 80 um rppd: pair Vds = Vgs(pair) - Vgs(follower), a negative-feedback
+*   rppd) through two followers: PMOS gates at tcm - Vgs(NMOS follower 3u), NMOS gates at tcm + Vsg(PMOS
+*   follower 2u), each ~2 uA through 80 um rppd: pair Vds = Vgs(pair) - Vgs(follower), a negative-feedback
 *   DC loop that sets the tank level between the TIA input (above) and the QLNA drain (below).
-* Sizes: NMOS pair 50u/0.13u (ng 10), PMOS pair 60u/0.13u (ng 12): the most negative conductance found at
-*   0.24 mA per path (gm/Id 15-20 at 0.1-0.2 V Vds); smaller pairs did not start on the present tank.
+* Sizes (v3): NMOS pair 20u/0.13u (ng 4), PMOS pair 56u/0.13u (ng 12), coupling caps 20x20 um (~0.6 pF).
+*   Mixer: the IF at the PMOS sources is the RF common-mode current that reaches the PMOS pair, commutated;
+*   a wide PMOS pair (low 1/gm in common mode) takes more of it from the tank's C to ground; the narrower
+*   NMOS pair keeps the tank load (~240 fF/side) and the LO frequency. PMOS follower 2u (was 3u): raises
+*   the QLNA drain (tail) to >= 0.30 V average at ss_hot while oscillating.
+*   The tank swings between the IF pins (VDD-0.55) and the tail: differential amplitude <= V_IF - V_tail.
 * Parameters (.param below) are the sizes; the bench does not override them.
 .subckt lmv RF_I RF_Q IFI_P IFI_N IFQ_P IFQ_N LOI_P LOI_N EN VTUNE B2 B1 B0 VDD VSS
-.param wn=30u ngn=6 wp=40u ngp=8 wc=20u lrb=96u wfn=3u lfn=80u wfp=3u lfp=80u
+.param wn=20u ngn=4 wp=56u ngp=12 wc=20u lrb=96u wfn=3u lfn=80u wfp=2u lfp=80u
 * enable inverter
 XMIP en_b EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMIN en_b EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -76,9 +80,9 @@ XMFP_q  VSS tcm_q vbn_q vbn_q sg13_lv_pmos w={wfp} l=0.13u ng=1
 XRFP_q  src_q vbn_q VSS rppd w=0.5u l={lfp}
 XMSP_q  src_q en_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMPD_q  vbn_q en_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* ---- in-phase lock of the Q tank to the I tank: series R-C per side ----
-XRKP LOI_P lkp VSS rppd w=2u l=1.6u
-XCKP lkp loq_p cap_cmim w=18u l=18u
-XRKN LOI_N lkn VSS rppd w=2u l=1.6u
-XCKN lkn loq_n cap_cmim w=18u l=18u
+* ---- in-phase lock of the Q tank to the I tank: one rppd (~3 kohm) per side ----
+* (was 200 ohm + 0.5 pF: that link carried ~30 % of the I path's RF common-mode current into the Q tank,
+*  measured; 3 kohm takes ~6 %. Both tanks sit at the same DC level, so no blocking C is needed.)
+XRKP LOI_P loq_p VSS rppd w=0.5u l=6u
+XRKN LOI_N loq_n VSS rppd w=0.5u l=6u
 .ends lmv

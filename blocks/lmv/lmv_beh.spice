@@ -13,11 +13,12 @@
 *   operating point starts at phase 0 / amplitude 0 (an ungated phase integrator has no DC solution).
 *   Corner dependence (fit to the tr view at the ci corners tt / ss_hot / ff_cold, expressed through
 *   temper because a behavioural view sees no process corner: valid on that corner set only):
-*   f -0.29 MHz/C, tau +0.30 %/C, conversion -0.134 dB/C above 27 C and +0.0079 dB/C below.
+*   f -0.228 MHz/C, tau +0.33 %/C, conversion -0.0321 dB/C above 27 C and +0.0012 dB/C below
+*   (v3 fit, lmv.spice v3 with tank v3: tt 2382.8 MHz / 0.256 V / 0.218 us / -11.38 dB).
 *   The integrators are not in a loop through s_xfer (none used).
 .subckt lmv_beh RF_I RF_Q IFI_P IFI_N IFQ_P IFQ_N LOI_P LOI_N EN VTUNE B2 B1 B0 VDD VSS
-.param f_mid=2.4049e9 df_code=75e6 kvt=50e6 vt_mid=0.6 a0=0.293 tau=20n a_seed=1e-4 t_off=20n
-+ v_lo=0.53 v_tail=0.42 k_sw=0.192 g_sw=40 tc_f=-0.29e6 tc_tau=0.0030
+.param f_mid=2.3828e9 df_code=75e6 kvt=50e6 vt_mid=0.6 a0=0.256 tau=21.9n a_seed=1e-4 t_off=20n
++ v_lo=0.52 v_tail=0.39 k_sw=0.422 g_sw=40 tc_f=-0.228e6 tc_tau=0.0033 tc_cg_hot=0.0321 tc_cg_cold=-0.0012
 * logic levels as 0/1
 Ben  en_n VSS V='0.5*(1+tanh(20*(v(EN,VSS)-0.5*v(VDD,VSS))))'
 Bcod code VSS V='4*0.5*(1+tanh(20*(v(B2,VSS)-0.5*v(VDD,VSS))))+2*0.5*(1+tanh(20*(v(B1,VSS)-0.5*v(VDD,VSS))))+0.5*(1+tanh(20*(v(B0,VSS)-0.5*v(VDD,VSS))))'
@@ -34,8 +35,8 @@ Blop LOI_P VSS V='v_lo + 0.5*v(amp)*sin(v(th))'
 Blon LOI_N VSS V='v_lo - 0.5*v(amp)*sin(v(th))'
 * commutation function
 Bsq  sq VSS V='v(kt_sw)*tanh(g_sw*v(amp)*sin(v(th)))/tanh(g_sw*a0)'
-* conversion vs corner (fit, see header): -0.134 dB/C above 27 C, +0.0079 dB/C below
-Bkt  kt_sw VSS V='pwr(10, -(0.134*max(temper-27,0) - 0.0079*min(temper-27,0))/20)'
+* conversion vs corner (fit, see header): tc_cg_hot dB/C lost above 27 C, tc_cg_cold below
+Bkt  kt_sw VSS V='pwr(10, -(tc_cg_hot*max(temper-27,0) - tc_cg_cold*min(temper-27,0))/20)'
 * RF current sensing at the tails
 Vsi  RF_I rfi_s 0
 Bvi  rfi_s VSS V='v_tail'

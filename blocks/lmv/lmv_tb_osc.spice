@@ -4,7 +4,7 @@
 *
 * Fixture (ideal, bench only): tails RF_I/RF_Q fed by ideal current sinks = the QLNA current (0.24 mA per
 *   path, ramped in 20 ns after the EN edge like the QLNA's own enable; the QLNA designer's bench holds
-*   its drains at 0.40 V, this cell gives 0.42 V at tt); IF outputs held by ideal voltage
+*   its drains at 0.40 V, this cell (v3) gives 0.39 V average at tt, 0.30 V at ss_hot while oscillating); IF outputs held by ideal voltage
 *   sources at VDD-0.55 V (the TIA input level, low-impedance load) whose currents are the IF currents.
 *   Mid code B2..B0 = 011, VTUNE = VDD/2. Start-up: EN edge at 10 ns and a fixed 20 uA, 1 ns differential
 *   kick at 15 ns (repeatable). Trapezoidal integration, max step 20 ps (ci) / 10 ps (full).
@@ -14,7 +14,10 @@
 *   current through the cell).
 * Run 2: a 10 uA RF tone at fosc + 2 MHz added to the I tail; conv_gain_db = |I_IF,diff(2 MHz)| / 10 uA,
 *   I_IF,diff = I(IFI_P) - I(IFI_N), by a DFT (meas integ of I*cos, I*sin) over one IF period (ci) /
-*   four (full) after start-up (ideal commutation: 2/pi = -3.9 dB). startup_us is reported as not
+*   four (full) starting at the fosc window of run 1 (after the cell's DC loop has settled; an earlier
+*   window saw f_LO drift by 2-5 MHz and read an erratic gain) (ideal commutation: 2/pi = -3.9 dB).
+*   The DFT is taken at the measured IF = f_RF - f_LO, f_LO from 1000 LO periods inside the window (tone
+*   on); if_freq_mhz (info) prints it (~2 MHz; it moves if the LO still drifts or is pulled by the tone). startup_us is reported as not
 *   measured if the envelope still grows by > 1 dB over the last 200 ns.
 * Info (tr): iq_lo_phase_deg = phase of the Q tank voltage against the I tank (in-phase lock check).
 .title lmv_tb_osc
@@ -111,24 +114,35 @@ else
   * ---- run 2: RF tone at fosc + 2 MHz (scalars carried over as strings: a new tran makes a new plot) ----
   let frf = fosc + 2e6
   let fif = frf - fosc
-  let tw0 = startup + ten + 100n
+  * window starts where fosc was measured (t2): the cell's DC loop (tank CM, tail, varactor bias) settles
+  * for ~0.3-0.4 us after start-up and drags f_LO by several MHz while it does; a window that opens
+  * earlier sees an IF that is not at 2 MHz and the DFT reads a wrong (erratic) gain.
+  let tw0 = t2
   let tw1 = tw0 + tconv
   let tstop2 = tw1 + 2n
   set fif_s = "$&fif"
   set tw0_s = "$&tw0"
+  set frf_s = "$&frf"
   set tw1_s = "$&tw1"
   set tcv_s = "$&tconv"
   alter @irf_i[sin] = [ 0 10u $&frf ]
-  save i(vifip) i(vifin)
+  save i(vifip) i(vifin) v(loi_p) v(loi_n)
   tran $&tstep $&tstop2 0 $&tstep
+  * actual IF in the window = f_RF - f_LO, f_LO from 1000 LO periods inside the window (tone on)
+  let vd2 = v(loi_p) - v(loi_n)
+  meas tran tz1 when vd2=0 rise=1 td=$tw0_s
+  meas tran tz2 when vd2=0 rise=1001 td=$tw0_s
+  let flo2 = 1000/(tz2 - tz1)
+  let fif2 = $frf_s - flo2
+  set fif2_s = "$&fif2"
   let idf = i(vifip) - i(vifin)
-  let pc = idf*cos(2*pi*$fif_s*time)
-  let ps = idf*sin(2*pi*$fif_s*time)
+  let pc = idf*cos(2*pi*$fif2_s*time)
+  let ps = idf*sin(2*pi*$fif2_s*time)
   meas tran ci integ pc from=$tw0_s to=$tw1_s
   meas tran si integ ps from=$tw0_s to=$tw1_s
   let iif = 2/$tcv_s*sqrt(ci*ci + si*si)
   let conv_gain_db = 20*log10(iif/10u)
-  let fif_mhz = $fif_s/1e6
+  let fif_mhz = ($frf_s - flo2)/1e6
   echo "MEAS conv_gain_db $&conv_gain_db dB"
   echo "MEAS if_freq_mhz $&fif_mhz MHz"
 end

@@ -19,15 +19,16 @@
 *     conservative (<= +1.8 dB on its own share).
 *   Not injected (stated): the tank's loss resistors (spiral model), the varactor/bank switches, the bias
 *   networks, the Q path (it does not reach the I output).
-* Measurement: (1) LO run (no noise): f_LO; (2) gain run (no noise): two -80 dBm tones at f_LO + 2 MHz and
-*   f_LO + 5 MHz, exactly 2^n points from t0, Hann-windowed fft, the power of each IF peak (+-4 bins) against
-*   a 1 mV reference sine processed the same way -> G_2, G_5 (output amplitude / source EMF amplitude);
-*   (3) noise run: all sources on, no tone, 2^n points, rectangular window, PSD = mag^2/(2 df) averaged over
-*   1..8 MHz (the TIA's boost high-pass sits at ~0.4 MHz); NF = PSD / (mean(G_2^2, G_5^2) * 4kT*50).
-*   Statistical scatter: ~T*7 MHz bins of chi-square(2): printed as nf_bins.
+* Measurement: (1) LO run (no noise): f_LO; (2) one record with every noise source on and two -80 dBm tones
+*   at IF 1 MHz and 14 MHz, exactly 2^n points from t0, Hann-windowed fft. Gain G_1, G_14 = output / source
+*   EMF amplitude from the power of each IF peak (+-6 bins) against a 1 mV reference sine processed the same
+*   way. Noise: mean |FFT|^2 over 2.6..12.4 MHz (>= 1.6 MHz clear of the tones) of the output, scaled by the
+*   same mean of the source's own noise EMF (4kT*50 by construction: this removes the window's noise
+*   bandwidth); NF = PSD_out / (mean(G_1^2, G_14^2) * 4kT*50). One record instead of separate gain and noise
+*   runs halves the simulated time. Scatter: ~T*9.8 MHz bins (printed), +-4.3/sqrt(bins) dB one sigma.
 * Sizes of the replica devices: .param below, must equal lmv.spice's .param (a flow test holds them equal).
-* ci form: 2^16 points at 20 ps (1.3 us, ~5 bins in 1-8 MHz: a smoke test, +-2 dB; ~15 min on one core);
-*   full form: 2^18 points at 10 ps (2.6 us, 18 bins, +-1 dB one sigma).
+* ci form: 2^15 points at 20 ps (0.66 us, ~6 bins: a smoke test, +-1.8 dB); full form: 2^17 points at
+*   20 ps (2.6 us, ~26 bins, +-0.9 dB). 20 ps: the notes' step study gives -0.64 % on the LO frequency.
 .title rx_tb_stacknf
 .include @ROOT@/blocks/qlna/qlna_fixture.spice
 @LIBS@
@@ -39,7 +40,7 @@
 .option temp=@TEMP@
 .param vddv=@VDD@ tk={@TEMP@+273.15} kb=1.380649e-23
 * replica sizes (= lmv.spice .param wn ngn wp ngp)
-.param r_wn=30u r_ngn=6 r_wp=40u r_ngp=8
+.param r_wn=20u r_ngn=4 r_wp=56u r_ngp=12
 VDD   vdd  0 {vddv}
 VEN   en   0 {vddv}
 VTUNE vtune 0 {vddv/2}
@@ -55,8 +56,8 @@ IRTQ  0 iref_tq 10u
 * ---- source: two tone generators (EMF), source noise EMF, QLNA excess noise EMF, 50 ohm, fixture
 V1    src1 0 dc 0 sin(0 0 2.4e9)
 V2    src2 src1 dc 0 sin(0 0 2.4e9)
-VNS   src3 src2 dc 0 trnoise(0 10p 0 0)
-VNQ   src  src3 dc 0 trnoise(0 10p 0 0)
+VNS   src3 src2 dc 0 trnoise(0 1n 0 0)
+VNQ   src  src3 dc 0 trnoise(0 1n 0 0)
 RSRC  src  port 50
 Xmatch port rfin match_fixture
 * kick: a damped 1 GHz sine burst from 15 ns (a PWL kick next to trnoise sources aborts the run, see the notes)
@@ -67,7 +68,7 @@ XL   out_i out_q ifi_p ifi_n ifq_p ifq_n loi_p loi_n en vtune b2 b1 b0 vdd 0 lmv
 XTI  ifi_p ifi_n oi_p oi_n iref_ti en vdd 0 tia
 XTQ  ifq_p ifq_n oq_p oq_n iref_tq en vdd 0 tia
 * ---- TIA input-referred noise, injected differentially at the I TIA inputs
-ITN  ifi_p ifi_n dc 0 trnoise(0 10p 0 0)
+ITN  ifi_p ifi_n dc 0 trnoise(0 1n 0 0)
 * ---- LMV I-path switch channel noise: replica pairs give g(t); unit trnoise sources scale it
 * MN1_i: D loi_p, G xl.gn1_i, S out_i, B VSS
 ERG1 rg1 0 xl.gn1_i 0 1
@@ -96,11 +97,14 @@ VRA4 ra4 rs4 1m
 VRB4 rb4 rs4 -1m
 XRA4 ra4 rg4 rs4 rs4 sg13_lv_pmos w={r_wp} l=0.13u ng={r_ngp}
 XRB4 rb4 rg4 rs4 rs4 sg13_lv_pmos w={r_wp} l=0.13u ng={r_ngp}
-* unit noise sources (NA switched to sqrt(1/(2 NT)) in the noise run: PSD 1 V^2/Hz)
-VNU1 nu1 0 dc 0 trnoise(0 10p 0 0)
-VNU2 nu2 0 dc 0 trnoise(0 10p 0 0)
-VNU3 nu3 0 dc 0 trnoise(0 10p 0 0)
-VNU4 nu4 0 dc 0 trnoise(0 10p 0 0)
+* unit noise sources (NA switched to sqrt(1/(2 NT)) in the noise run: PSD 1 V^2/Hz). Every trnoise source
+*   starts with NA = 0 and NT = 1 ns: a trnoise source sets a breakpoint every NT even at zero amplitude, so
+*   the LO run would otherwise crawl at 10 ps; the noise run switches NT to 20 ps (= the time step; the trnoise spectrum is >= 0.98 of nominal at 2.44 GHz
+*   and ~0.88 at 3 f_LO, notes): finer NT would force 10 ps steps and double the run time.
+VNU1 nu1 0 dc 0 trnoise(0 1n 0 0)
+VNU2 nu2 0 dc 0 trnoise(0 1n 0 0)
+VNU3 nu3 0 dc 0 trnoise(0 1n 0 0)
+VNU4 nu4 0 dc 0 trnoise(0 1n 0 0)
 * g = (I_d(+1 mV) - I_d(-1 mV)) / 2 mV (the drain current out of each V+ node is -i(V)), taken as
 *   sqrt(g^2 + (1 uS)^2): smooth, so Newton sees no sqrt(0) or abs() kink (1 uS adds 0.1 % of 1 mS)
 BN1 loi_p out_i I='v(nu1) * sqrt(4*kb*tk*sqrt(((i(VRB1)-i(VRA1))/2m)^2 + 1e-12))'
@@ -128,12 +132,11 @@ XTC  in_cp in_cn oc_p oc_n iref_tc en vdd 0 tia
 set mode = @MODE@
 set specwindow = none
 strcmp mcmp $mode "full"
+let tstep = 20p
 if $mcmp = 0
-  let tstep = 10p
-  let npts = 2^18
+  let npts = 2^17
 else
-  let tstep = 20p
-  let npts = 2^16
+  let npts = 2^15
 end
 let kt4 = 4*1.380649e-23*(@TEMP@+273.15)
 * ---- static noise runs of the two copies
@@ -167,37 +170,48 @@ set fo_s = "$&fosc"
 if lo_amp < 0.01
   echo "MEAS_FAIL stack_nf_db no LO oscillation in the stack (amplitude $&lo_amp V)"
 else
-  * ---- run 2: gain, two -80 dBm tones (EMF 63.2 uV) at f_LO + 2 MHz and + 5 MHz, Hann window
+  * ---- run 2: noise on and two -80 dBm tones (EMF 63.2 uV) at IF 1 MHz and 14 MHz, one record, Hann window
   let t0 = 0.3u
   let tstop = t0 + (npts-1)*tstep
-  set t0_s = "$&t0"
-  set tstop_s = "$&tstop"
-  set tstep_s = "$&tstep"
-  let fa = $fo_s + 2e6
-  let fb = $fo_s + 5e6
+  let fa = $fo_s + 1e6
+  let fb = $fo_s + 14e6
   alter @v1[sin] = [ 0 63.2u $&fa ]
   alter @v2[sin] = [ 0 63.2u $&fb ]
-  save v(oi_p) v(oi_n)
+  let nt = 20p
+  let nas = sqrt(kt4*50/(2*nt))
+  let naq = sqrt(max(($fq_s - 1)*kt4*50, 0)/(2*nt))
+  let nat = $int_s/sqrt(2*nt)
+  let nau = 1/sqrt(2*nt)
+  alter @vns[trnoise] = [ $&nas 20p 0 0 ]
+  alter @vnq[trnoise] = [ $&naq 20p 0 0 ]
+  alter @itn[trnoise] = [ $&nat 20p 0 0 ]
+  alter @vnu1[trnoise] = [ $&nau 20p 0 0 ]
+  alter @vnu2[trnoise] = [ $&nau 20p 0 0 ]
+  alter @vnu3[trnoise] = [ $&nau 20p 0 0 ]
+  alter @vnu4[trnoise] = [ $&nau 20p 0 0 ]
+  save v(oi_p) v(oi_n) v(src3) v(src2)
   tran $&tstep $&tstop $&t0 $&tstep
   let vo = v(oi_p) - v(oi_n)
-  linearize vo
-  let refs = 1m*sin(2*pi*2.1e6*time)
+  let vsn = v(src3) - v(src2)
+  linearize vo vsn
+  let refs = 1m*sin(2*pi*7.3e6*time)
   set specwindow = hanning
-  fft vo refs
+  fft vo vsn refs
   let df = frequency[1] - frequency[0]
   let mo = mag(vo)^2
+  let ms = mag(vsn)^2
   let mr = mag(refs)^2
-  * peak power sums (+-4 bins) around 2, 5 MHz (vo) and 2.1 MHz (reference)
-  let ka = floor(2e6/df + 0.5)
-  let kb5 = floor(5e6/df + 0.5)
-  let kr = floor(2.1e6/df + 0.5)
+  * tone powers: +-6 bins around each IF tone and around the 1 mV reference (same window)
+  let ka = floor(1e6/df + 0.5)
+  let kb14 = floor(14e6/df + 0.5)
+  let kr = floor(7.3e6/df + 0.5)
   let pa = 0
   let pb = 0
   let pr = 0
   let j = -6
   while j <= 6
     let pa = pa + mo[ka + j]
-    let pb = pb + mo[kb5 + j]
+    let pb = pb + mo[kb14 + j]
     let pr = pr + mr[kr + j]
     let j = j + 1
   end
@@ -205,41 +219,24 @@ else
   let gb = 1m*sqrt(pb/pr)/63.2u
   let ga_db = 20*log10(ga)
   let gb_db = 20*log10(gb)
-  echo "MEAS stacknf_gain2_db $&ga_db dB"
-  echo "MEAS stacknf_gain5_db $&gb_db dB"
+  echo "MEAS stacknf_gain1_db $&ga_db dB"
+  echo "MEAS stacknf_gain14_db $&gb_db dB"
   let g2 = (ga*ga + gb*gb)/2
-  set g2_s = "$&g2"
-  * ---- run 3: noise (no tones); rectangular window
-  set specwindow = none
-  alter @v1[sin] = [ 0 0 $&fa ]
-  alter @v2[sin] = [ 0 0 $&fb ]
-  let nt = 10p
-  let nas = sqrt(kt4*50/(2*nt))
-  let naq = sqrt(max(($fq_s - 1)*kt4*50, 0)/(2*nt))
-  let nat = $int_s/sqrt(2*nt)
-  let nau = 1/sqrt(2*nt)
-  alter @vns[trnoise] = [ $&nas 10p 0 0 ]
-  alter @vnq[trnoise] = [ $&naq 10p 0 0 ]
-  alter @itn[trnoise] = [ $&nat 10p 0 0 ]
-  alter @vnu1[trnoise] = [ $&nau 10p 0 0 ]
-  alter @vnu2[trnoise] = [ $&nau 10p 0 0 ]
-  alter @vnu3[trnoise] = [ $&nau 10p 0 0 ]
-  alter @vnu4[trnoise] = [ $&nau 10p 0 0 ]
-  tran $tstep_s $tstop_s $t0_s $tstep_s
-  let vo = v(oi_p) - v(oi_n)
-  linearize vo
-  fft vo
-  let dfn = frequency[1] - frequency[0]
-  let psd = mag(vo)^2/(2*dfn)
-  let band = (frequency ge 1e6) * (frequency le 8e6)
+  * noise: 2.6..12.4 MHz (clear of both tones by >= 1.6 MHz); PSD scale from the source noise itself
+  * (its EMF PSD is 4kT*50 by construction: this calibrates the window's noise bandwidth)
+  let band = (frequency ge 2.6e6) * (frequency le 12.4e6)
   let nb = mean(band)*length(band)
-  let pso = mean(psd*band)*length(band)/nb
-  let nf = pso/($g2_s*kt4*50)
+  let so = mean(mo*band)*length(band)/nb
+  let ss = mean(ms*band)*length(band)/nb
+  let pso = so/ss*kt4*50
+  let nf = pso/(g2*kt4*50)
   let nf_db = 10*log10(nf)
   let onv = sqrt(pso)*1e9
+  let cal = ss/(2*df*kt4*50)
   echo "MEAS stack_nf_db $&nf_db dB"
-  echo "MEAS nf_bins $&nb"
+  echo "MEAS stacknf_bins $&nb"
   echo "MEAS stacknf_onoise_nv $&onv nV/rtHz"
+  echo "MEAS stacknf_window_enbw $&cal"
 end
 .endc
 .end

@@ -36,67 +36,111 @@ gain follows this (numbers below); the 0.4 V amplitude row
 **I and Q need two tanks, locked in phase.** With one shared tank and two P-N quads (I tail, Q tail),
 in each LO half period both PMOS pairs' "on" devices feed the same tank node, so each carries
 (i_I + i_Q)/2: both IF outputs become the sum I+Q and the quadrature that the QLNA made is lost (no image
-rejection). Separate tanks keep the IF paths apart. The Q tank is locked to the I tank by a series R-C per
-side (rppd ~200 ohm + cap_cmim ~0.5 pF): in phase no current flows in the links; the anti-phase mode is
-damped by the R; the C blocks IF cross-talk. Cost: two spirals and two tail currents (each path sustains
+rejection). Separate tanks keep the IF paths apart. The Q tank is locked to the I tank by one rppd per side
+(0.5x6 um, ~3 kohm; v3): in phase no current flows in the links; the anti-phase mode is damped by the R.
+v2 used 200 ohm + 0.5 pF per side: measured, that link carried ~30 % of the I path's RF common-mode
+current into the Q tank (lost for the I mixer); 3 kohm carries ~6 %. Both tanks sit at the same DC level,
+so no blocking C is needed (mismatch only moves a few uA). Cost: two spirals and two tail currents (each path sustains
 its own oscillation with the QLNA current of that path, 0.24 mA).
 
-**Headroom (1.14 V at ss_hot).** The lv devices need Vgs ~0.45-0.5 V at 0.12 mA (measured, W = 40 um:
-NMOS 0.449 V tt / 0.468 V ss_hot; PMOS 0.445 / 0.475 V). A DC cross-coupled complementary pair would need
-0.35 (QLNA) + 0.5 + 0.5 + TIA > 1.2 V. So both pairs are AC coupled and biased from the tank common mode
-`tcm` (two 50 kohm rppd from the tank nodes): PMOS gates at tcm - Vgs(NMOS follower 3u, ~2 uA),
-NMOS gates at tcm + Vsg(PMOS follower 3u, ~2 uA) (followers' currents through 80 um rppd). The pair
-Vds is then Vgs(pair) - Vgs(follower) and a negative-feedback DC loop holds the tank level. Measured DC
-(op, IF pins held at VDD - 0.55 V, 0.24 mA per tail): tt tail 0.42 V / tank 0.53 V / IF 0.65 V
-(NMOS Vds 0.11, PMOS Vsd 0.12); ss_hot tail 0.32 / tank 0.41 / IF 0.59 V (0.09 / 0.18). The QLNA keeps
->= 0.32 V at ss_hot. In the stack (TIA on top, tt op): QLNA drain 0.425 V, tank 0.546 V, IF 0.670 V,
-TIA out 0.997 V, VDD current 0.637 mA.
+**Headroom (the amplitude limit).** The lv devices need Vgs ~0.45-0.5 V at 0.12 mA. A DC cross-coupled
+complementary pair would need 0.35 (QLNA) + 0.5 + 0.5 + TIA > 1.2 V, so both pairs are AC coupled and
+biased from the tank common mode `tcm` (two 50 kohm rppd from the tank nodes): PMOS gates at
+tcm - Vgs(NMOS follower 3u), NMOS gates at tcm + Vsg(PMOS follower 2u), followers ~2 uA through 80 um rppd.
+The pair Vds is then Vgs(pair) - Vgs(follower), and a negative-feedback DC loop holds the tank level.
+The tank nodes swing between two rigid rails, the IF pins (VDD - 0.55 V, held by the TIA) and the tail
+(QLNA drain): the "on" PMOS has its drain at the high tank node and the "on" NMOS its drain at the low one,
+so **differential amplitude <= V_IF - V_tail** (measured: A tracks that span within a few %: e.g. tt span
+0.261 V -> A 0.256 V; raising the IF pins by 0.15 V moved every node up by 0.16 V and left A unchanged;
+widening both followers (tail 0.310 V at tt) gave A 0.366 V). With the tail >= 0.30 V the span is at most
+0.35 V at tt (IF 0.65 V), 0.29 V at ss_hot (IF 0.59 V), 0.41 V at ff_cold: **0.4 V differential cannot be
+reached at tt and ss_hot with the QLNA drain >= 0.30 V and the IF pins at VDD - 0.55 V.**
+Measured DC while oscillating (v3, 0.7-0.8 us, IF pins at VDD - 0.55 V, 0.24 mA per tail):
+tail avg / min 0.389 / 0.361 V, tank CM 0.521 V (tt); 0.303 / 0.276 V, 0.431 V (ss_hot);
+0.477 / 0.452 V, 0.607 V (ff_cold). The tail *average* stays >= 0.30 V at every ci corner, the 2f ripple
+takes its minimum to 0.276 V at ss_hot. (v2 had tail average 0.283 V / min 0.252 V at ss_hot while
+oscillating: its README's 0.32 V was the operating point without oscillation.)
 
 **Enable / start-up.** EN low: the PMOS follower current is cut (series PMOS switch), vbn pulled to VSS,
 the NMOS follower sink cut: no current. EN high: vbn rises through the follower and the 50 kohm gate
 resistors, the pairs turn on; the bench adds a fixed 20 uA, 1 ns differential kick 5 ns after EN so the
 start-up time is repeatable (a perfectly symmetric circuit does not start in simulation).
 
-Key sizes: NMOS pair 30u/0.13u (ng 6), PMOS pair 40u/0.13u (ng 8), coupling caps 20x20 um cap_cmim
-(~0.6 pF >> Cgg ~0.07 pF so the LO reaches the gates), gate/CM resistors rppd 0.5x96 um (~50 kohm),
-followers 3u/0.13u. Chosen by an AC scan of Re Z at the tank (EN on, 0.24 mA per path) at tt and ss_hot
-for the largest negative conductance with the mid-code resonance near 2.42 GHz (tt) / 2.40 GHz (ss_hot)
-and the QLNA drain >= 0.3 V.
+Key sizes (v3): NMOS pair 20u/0.13u (ng 4), PMOS pair 56u/0.13u (ng 12), coupling caps 20x20 um
+cap_cmim (~0.6 pF), gate/CM resistors rppd 0.5x96 um (~50 kohm), NMOS follower 3u, PMOS follower 2u
+(was 3u: raises the tail by ~0.02 V at ss_hot), lock links rppd 0.5x6 um. v2 was NMOS 30u / PMOS 40u.
+Chosen by transient scans (scratch decks of this bench at tt and ss_hot, 0.8 us + conversion window):
+the wide PMOS pair has the low common-mode 1/gm that takes the RF current from the tank's C to ground
+(see "Conversion"), the narrower NMOS pair keeps the tank load (fosc) about where it was.
+PMOS 80u gave fosc 2265 MHz at ss_hot (< 2300 MHz limit; the tank's XCfix is sized for 240 fF per side
+and the tank rows hold it); coupling caps 28u gave +0.06 common-mode fraction but a 2 MHz LO shift in
+the conversion window and no better gain; PMOS follower 1u raised the tail +0.05 V but cost 0.05 V of
+amplitude and 2.5 dB of conversion.
 
 **Tank history.** The first tank model (3.9 nH, ~630 ohm) could not be started at 0.24 mA per path
 (Re Z > 0 at ss_hot for every size tried; at tt only 50u/60u pairs barely started: 0.059 V, -34 dB).
 The tank designer then moved to 11.7 nH and later 10.4 nH (Q ~10, sized for 200-240 fF of LMV load per
-side); the cell was re-sized for it (above). Results below are with the 10.4 nH tank files of 02:39.
+side); the cell was re-sized for it (above). v3 (this issue) uses tank v3: the same spiral, differential varactor (floating n-well node) and rppd bank pull-downs, so the LO common mode has less C to ground (blocks/tank/README.md).
 
-## Measured (make bench BLOCK=lmv CORNERS=ci VIEW=tr,beh; ci form, max step 20 ps; tank files of 02:39)
+## Conversion mechanism (verified, v3)
 
-| corner | view | fosc_mhz | lo_amp_v | startup_us | conv_gain_db | idd_ma | iq_lo_phase_deg |
-|---|---|---|---|---|---|---|---|
-| tt | tr | 2404.9 | 0.293 | 0.201 | -18.21 | 0.498 | -0.01 |
-| ss_hot | tr | 2386.3 | 0.280 | 0.235 | -25.99 | 0.493 | +0.12 |
-| ff_cold | tr | 2421.5 | 0.286 | 0.161 | -17.68 | 0.504 | -0.06 |
-| tt | beh | 2404.9 | 0.293 | 0.203 | -18.22 | (0.48, B-sources) | |
-| ss_hot / ff_cold | beh | 2389.6 / 2422.8 | 0.293 | 0.237 / 0.163 | -26.01 / -18.58 | | |
+Diagnostic (scratch deck = this bench + 0 V sense sources in the cell): f_RF component of the currents,
+relative to the 10 uA injected into RF_I, tt:
 
-Spec rows: lmv_fosc PASS, lmv_startup PASS (0.16-0.24 us), lmv_current PASS (0.49-0.50 mA),
-lmv_amp FAIL (0.28-0.29 V < 0.4 V), lmv_cg FAIL (-17.7 to -26.0 dB < -5 dB). The I and Q tanks lock in
-phase (|iq_lo_phase_deg| <= 0.12 deg). `make agree BLOCK=lmv`: startup and fosc gaps <= 1 % at the
-three ci corners.
-With the intermediate tank (11.7 nH, 02:25) the same cell gave tt 2393.3 MHz / 0.234 V / -19.4 dB.
+| | tail into NMOS pair | into the PMOS pair | I(IFI_P)+I(IFI_N) | through the I-Q links | conv_gain_db |
+|---|---|---|---|---|---|
+| v2 (as found) | - | - | 0.33 | - | -18.1 |
+| + differential varactor | 1.01 | 0.37 | 0.39 | 0.30 | -16.6 |
+| + links 3 kohm (no C) | 1.01 | 0.51 | 0.52 | 0.05 | -13.5 |
+| + bank pull-downs rppd | 0.99 | 0.50-0.56 | 0.52-0.57 | 0.06 | -12.1 / -11.6 (old/new bench) |
+| v3 (sizes above) | | | 0.62 (ss_hot 0.52, ff_cold 0.68) | | -11.4 |
 
-## Why amplitude and conversion gain fall short
+All the RF enters the NMOS pair; what reaches the PMOS pair is the common-mode fraction; the IF is that
+current commutated by the PMOS pair (lead's analysis confirmed). Remaining loss: (1) ~40 % of the RF
+common-mode current still goes to ground at the tank, mainly through the spiral's own 117 fF per side to
+its shield (not in my files) against a PMOS pair common-mode conductance of a few mS at 0.24 mA;
+(2) the commutation reaches only ~0.65 of the ideal 2/pi (0.27 / 0.62 at tt), because the "on" devices
+work with their drains near the opposite rail (headroom above).
 
-- Amplitude: 0.293 V = (4/pi) * 0.24 mA * R_eff gives R_eff ~960 ohm, against ~1.6-1.8 kohm for the
-  tank alone. The pairs work at Vds 0.1-0.2 V (headroom), so the "on" devices are in triode over much of the
-  cycle and load the tank; the amplitude is voltage-limited, not current-limited.
-- Conversion gain: the IF only reaches the PMOS sources when the pairs switch hard (see above). At
-  0.23 V differential (+-0.1 V on each gate after the coupling caps) the switching is soft and most of the
-  differential IF current circulates in the inductor. Measured trend: -34 dB at 0.059 V (first tank), -19.4 dB at
-  0.234 V, -18.2 dB at 0.293 V; -26 dB at ss_hot (0.28 V, weaker devices).
-- What would close it: more Vds for the pairs (the QLNA drain at 0.42 V tt / 0.32 V ss_hot is the only
-  slack; each 0.1 V taken from it is 0.05 V more per pair), a larger LMV current (lmv_current allows
-  0.6 mA, i.e. 0.3 mA per path; chain budget permitting), or a higher-impedance tank. Not done in the
-  time available.
+**Bench correction (lmv_tb_osc.spice).** The conversion window used to open 100 ns after start-up; the
+cell's DC loop (tank CM, tail, varactor bias) settles for another ~0.4 us and drags f_LO by 2-5 MHz
+(traced: ss_hot 2388.9 MHz at 0.25 us -> 2382.5 MHz from 1 us), so the DFT at "2 MHz" was taken at a
+different IF and read an erratic gain (e.g. -29 / -15 / -12.5 dB for three similar cells). The window
+now opens at the fosc window of run 1 (t2, 0.7 us in ci), f_LO is measured over 1000 periods inside
+the window with the tone on, and the DFT is taken at the measured IF (printed as if_freq_mhz, 1.98-2.15
+MHz). The original v2 cell on the corrected bench: -18.1 dB tt, -20.5 dB ss_hot (old bench -18.2/-26.0).
+
+## Measured (JOBS=2 make bench BLOCK=lmv CORNERS=ci VIEW=tr,beh; ci form, max step 20 ps; tank v3)
+
+| corner | view | fosc_mhz | lo_amp_v | startup_us | conv_gain_db | idd_ma | if_freq_mhz | iq_lo_phase_deg |
+|---|---|---|---|---|---|---|---|---|
+| tt | tr | 2382.76 | 0.256 | 0.218 | -11.38 | 0.497 | 1.98 | +0.02 |
+| ss_hot | tr | 2368.93 | 0.263 | 0.278 | -13.24 | 0.492 | 2.15 | -0.03 |
+| ff_cold | tr | 2397.24 | 0.227 | 0.185 | -11.30 | 0.503 | 2.01 | -0.04 |
+| tt | beh | 2382.76 | 0.256 | 0.219 | -11.99 | (0.48, B-sources) | 1.96 | |
+| ss_hot | beh | 2371.08 | 0.256 | 0.260 | -13.42 | | 2.01 | |
+| ff_cold | beh | 2396.57 | 0.256 | 0.171 | -11.29 | | 2.00 | |
+
+`make check BLOCK=lmv VIEW=tr,beh CORNERS=ci`: 21 pass, 12 fail. PASS: lmv_fosc, lmv_startup,
+lmv_current (0.49-0.50 mA), agree_lmv_startup (gap 0.5 / 6.3 / 7.4 %), agree_lmv_fosc (0 / 0.09 / 0.03 %).
+**FAIL: lmv_amp (0.227-0.263 V < 0.4 V) and lmv_cg (-11.3 to -13.2 dB < -5 dB), tr and beh, all three corners.**
+
+## Why amplitude and conversion gain still fall short (physical reasons, numbers)
+
+- Amplitude: rail-limited, A <= V_IF - V_tail (see Headroom). With V_IF = VDD - 0.55 V fixed by the TIA and
+  the QLNA drain >= 0.30 V, the span is <= 0.35 V (tt) / 0.29 V (ss_hot): 0.4 V is not reachable at those
+  corners by any sizing of this cell. It needs the IF pins higher (TIA input level) or the QLNA drain
+  allowed lower (~0.19 V at ss_hot), i.e. a change outside this block. The tank alone would give 0.5-0.6 V.
+  I traded some span for conversion (ff_cold span 0.23 V) and to keep the ss_hot tail >= 0.30 V.
+- Conversion: 0.62 (tt) common-mode fraction x ~0.65 of the ideal commutation x 2/pi = -11.4 dB. -5 dB
+  needs both near ideal (0.88 x 2/pi). The common-mode shunt left is mostly the spiral's 117 fF per side
+  to its grounded shield (~280 ohm at 2.4 GHz, in parallel with the PMOS pair's common-mode 1/gm); no
+  inductor is allowed in the cell to resonate it (the paper does this in the TIA: an Rx active inductor
+  at the LMV IF output that resonates the common-mode C at f_LO -- here the IF pins are ideal sources in
+  the bench). Commutation is limited by the same headroom: the "on" devices sit in triode.
+- Left untried for lack of time: a process/temperature-tracking tail shift (the tail sits at 0.39 V tt /
+  0.48 V ff_cold, 0.09-0.18 V more than ss_hot needs; a wider PMOS follower at tt gave -9.0 dB with the
+  tail at 0.345 V), and the bank's series-switch junction C (bulk at VSS) as a remaining common-mode path.
 
 ## Behavioural view (lmv_beh)
 
@@ -104,13 +148,14 @@ LO frequency f = f_mid + df_code*(3 - code) - kvt*(VTUNE - 0.6); phase and envel
 (B-source currents into 1 nF, 1e12 ohm to VSS for the DC point, sources gated by u(time) so the operating
 point has phase 0 / amplitude 0 -- an ungated phase integrator has no DC solution and sat at 1.4e13 V);
 logistic envelope from the EN edge; tails held at v_tail by voltage sources whose current is commutated
-into the IF pins with tanh(g*A*sin(th)). Fitted to the tr view at tt, code 011: f_mid 2.4049 GHz,
-a0 0.293 V, tau 20 ns (start-up 0.203 vs 0.201 us), k_sw 0.192 (conversion -18.22 vs -18.21 dB),
-v_tail 0.42 V, v_lo 0.53 V. df_code (75 MHz/LSB, from the tank's bank LSB of 24 fF diff on ~0.38 pF)
+into the IF pins with tanh(g*A*sin(th)). Fitted (v3) to the tr view at tt, code 011: f_mid 2.3828 GHz,
+a0 0.256 V, tau 21.9 ns (start-up 0.219 vs 0.218 us), k_sw 0.422 (conversion -11.99 vs -11.38 dB),
+v_tail 0.39 V, v_lo 0.52 V. df_code (75 MHz/LSB, from the tank's bank LSB of 24 fF diff on ~0.38 pF)
 and kvt (50 MHz/V) are NOT fitted to the tr LMV (no code/VTUNE sweep was run). Corner dependence is a fit
 to the tr view at tt/ss_hot/ff_cold expressed through `temper` (a behavioural view sees no process
-corner, so this is valid on that corner set only): f -0.29 MHz/C, tau +0.30 %/C, conversion -0.134 dB/C
-above 27 C and +0.0079 dB/C below. Amplitude is held at 0.293 V (tr: 0.280-0.293). No s_xfer is used.
+corner, so this is valid on that corner set only): f -0.228 MHz/C, tau +0.33 %/C, conversion -0.0321 dB/C
+above 27 C and +0.0012 dB/C below (params tc_f, tc_tau, tc_cg_hot, tc_cg_cold). Amplitude is held at
+0.256 V (tr: 0.227-0.263). No s_xfer is used.
 
 ## NF method validation (transient noise, ideal commutating mixer)
 

@@ -11,6 +11,43 @@ Pins (both views, fixed): `.subckt tank LO_P LO_N VTUNE B2 B1 B0 VSS` (`tank_beh
 (logic 0/VDD, 1 = capacitor in = lower f); `VSS` substrate and the spiral's ground shield. The LO common mode
 is free: varactor and bank are AC coupled, only the spiral's DC path joins `LO_P` and `LO_N`.
 
+## v3 (LMV conversion gain, issue 3): small common-mode C to ground
+The LMV mixer's IF is the RF **common-mode** current that reaches its PMOS pair; every common-mode path to
+ground at the tank nodes takes a share of it. Two such paths were removed (differential behaviour unchanged):
+- Varactor: the two tank_var n-well sides (S/D/B) are now one node `vt_well`, fed from VTUNE through rppd
+  0.5x100 um (~50 kohm): same DC bias, but at RF the node floats, so the varactors are in series between
+  LO_P and LO_N for the common mode too (no path to AC ground). `tank_var.spice` itself is unchanged.
+- Bank: the two 1 um NMOS pull-downs of each bit (gate = bit) are now rppd 0.5x100 um (~50 kohm) to VSS:
+  the switch's S/D still sit at 0 V DC (on: Vgs = VDD), but an on bit no longer puts its MIMs to ground
+  through ~1-2 kohm. (Off bits now also have a defined DC level instead of floating.)
+Effect in the LMV bench (tt, same v2 cell): RF common-mode fraction reaching the IF pins 0.33 -> 0.39
+(varactor) and conversion gain +1.5 dB; the bank change +1.4 dB more (-13.5 -> -12.1 dB).
+What is left to ground in common mode: the spiral's Cox (116.8 fF per side to the grounded shield, in
+spiral.spice, not changed) and the bank switches' S/D junctions to VSS.
+Sign-off after v3: `JOBS=1 make bench BLOCK=tank CORNERS=signoff VIEW=tr,beh MODE=full` and
+`make check BLOCK=tank VIEW=tr,beh CORNERS=signoff`: **88 pass, 0 fail**. Transistor view (v3):
+
+| corner | fmin MHz | fmax MHz | overlap_min MHz | q_tank | Rp diff ohm | vpk tran V |
+|---|---|---|---|---|---|---|
+| tt | 2273.9 | 2605.1 | 78.4 | 13.68 | 2199 | (not in the stored row) |
+| ss_hot | 2227 | 2564 | 68.9 | 11.27 | 1815 | |
+| ff_cold | 2324 | 2647 | 87.7 | 18.07 | 2883 | |
+| ss_cold | 2230 | 2571 | 72.8 | 17.79 | 2845 | 0.80 |
+| ff_hot | 2321 | 2641 | 84.5 | 10.83 | 1747 | 0.53 |
+| sf_hot | 2270 | 2600 | 77.9 | 11.16 | 1801 | 0.51 |
+| sf_cold | 2272 | 2606 | 81.6 | 18.06 | 2888 | 0.82 |
+| fs_hot | 2274 | 2603 | 75.5 | 11.30 | 1823 | 0.51 |
+| fs_cold | 2277 | 2609 | 79.4 | 17.97 | 2871 | 0.82 |
+| tt_hot_lv | 2326 | 2644 | 82.2 | 10.98 | 1773 | 0.53 |
+| tt_cold_hv | 2226 | 2568 | 75.0 | 16.94 | 2713 | 0.79 |
+
+Against v2: fmax 10-13 MHz lower (the floating well node adds a little differential C), fmin, overlap,
+q_tank and Rp within ~1-2 %; worst fmax 2564 MHz (ss_hot, +80 MHz margin), worst fmin 2326 MHz, smallest
+overlap 68.9 MHz, worst q_tank 10.8. The tt/ss_hot/ff_cold rows in build/results.csv had no vpk_tran row
+when I read them (their stored logs are short-form runs). tank_beh was not refitted: its rows all pass
+(beh tt 2271.3 / 2618.7 MHz, q 11.2, Rp 2184; it has no common-mode model, which only the LMV cell sees).
+The v2 tables below are kept for history.
+
 ## Rp for the LMV cell (what the LMV designer asked for)
 `tclsh blocks/tank/rp_table.tcl tt ss_hot` (after `make bench BLOCK=tank CORNERS=tt,ss_hot`): |Z_diff| peak
 (ohm) and its frequency (MHz) per bank code at VTUNE = VDD/2, tank alone and with 240 fF (ideal, lossless)
