@@ -298,6 +298,18 @@ out "it needs: QLNA [f %.2f $vds_lna] + NMOS [f %.2f $vds_sw] + PMOS [f %.2f $vd
 out "[f %.2f [expr {$vmin-($vds_lna+2*$vds_sw+$v_tia)}]] V spare at 1.14 V for the LO swing around the tank common mode. One way the paper's stack fits"
 out "0.8 V. The TIA takes only a fraction of the current (no full-current device in series with the whole stack)."
 out ""
+# Revision after the issue-3 designs (limits unchanged): the LO swing bound of the stacked cell.
+set v_if_tt 0.678   ;# TIA input level measured at tt, 1.2 V  (blocks/tia/README.md: VDD - Vgs of the CG device)
+set v_if_ss 0.605   ;# same at ss_hot, 1.14 V
+set v_tail_min 0.30 ;# the QLNA drain floor (blocks/qlna: weak/moderate inversion, 2f ripple on top)
+out "**Revision (issue 3, measured inputs; limits unchanged).** The spare voltage above is not available to the swing: each tank"
+out "node is clamped between the TIA input (the PMOS sources, fixed by VDD - Vgs of the CG device, which carries the whole"
+out "stack current) and the NMOS tail (the QLNA drain), so the differential LO amplitude is bounded by V_IF - V_tail. With the"
+out "measured TIA input levels and the QLNA floor of [f %.2f $v_tail_min] V: tt [f %.3f $v_if_tt] - [f %.2f $v_tail_min] = [f %.3f [expr {$v_if_tt-$v_tail_min}]] V, ss_hot [f %.3f $v_if_ss] - [f %.2f $v_tail_min] = [f %.3f [expr {$v_if_ss-$v_tail_min}]] V,"
+out "below lmv_amp >= 0.4 V at every corner. The LMV designs of issue 3 follow this bound within a few per cent (0.23-0.29 V;"
+out "pulling the tail to 0.31 V at tt gave 0.366 V). Meeting the row needs ~0.1 V (tt) to ~0.2 V (ss_hot) more across the"
+out "cell: a TIA that is not in series with the stack, or a QLNA that works at ~0.2 V -- an architecture decision, not a sizing one."
+out ""
 
 # ------------------------------------------------------------------ 5. quadrature RC
 set f0 2441.75e6

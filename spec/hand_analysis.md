@@ -84,6 +84,14 @@ it needs: QLNA 0.20 + NMOS 0.25 + PMOS 0.25 + TIA input 0.25 = 0.95 V,
 0.19 V spare at 1.14 V for the LO swing around the tank common mode. One way the paper's stack fits
 0.8 V. The TIA takes only a fraction of the current (no full-current device in series with the whole stack).
 
+**Revision (issue 3, measured inputs; limits unchanged).** The spare voltage above is not available to the swing: each tank
+node is clamped between the TIA input (the PMOS sources, fixed by VDD - Vgs of the CG device, which carries the whole
+stack current) and the NMOS tail (the QLNA drain), so the differential LO amplitude is bounded by V_IF - V_tail. With the
+measured TIA input levels and the QLNA floor of 0.30 V: tt 0.678 - 0.30 = 0.378 V, ss_hot 0.605 - 0.30 = 0.305 V,
+below lmv_amp >= 0.4 V at every corner. The LMV designs of issue 3 follow this bound within a few per cent (0.23-0.29 V;
+pulling the tail to 0.31 V at tt gave 0.366 V). Meeting the row needs ~0.1 V (tt) to ~0.2 V (ss_hot) more across the
+cell: a TIA that is not in series with the stack, or a QLNA that works at ~0.2 V -- an architecture decision, not a sizing one.
+
 ## 5. Quadrature RC of the QLNA
 
 I gate: input -> R -> gate, C0 to ground (low-pass); Q gate: input -> C0 -> gate, R to bias (high-pass). Phase
