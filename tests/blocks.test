@@ -15,9 +15,11 @@ set CI_BLOCKS {
 # Blocks whose spec rows are known to fail while their issue is open. Their benches still run here (a run error
 # fails the suite); their check runs only with DALIR_STRICT=1 (`DALIR_STRICT=1 make test`), and the suite prints
 # them as "known failing" beside its summary, so nothing is silently passed.
+# The rows named here are the only ones allowed to fail: every other row of the block is checked in every run
+# (test check-<b>-other-rows), so a regression elsewhere in a known-failing block still fails the suite.
 set KNOWN_FAILING {
-    lmv "issue 3: LO amplitude (lmv_amp) and conversion gain (lmv_cg) below their limits, see blocks/lmv/README.md"
-    tia "issue 3: input impedance rows (tia_zin, tia_zcm) fail, see blocks/tia/README.md"
+    lmv {rows {lmv_amp lmv_cg} why "issue 3: LO amplitude and conversion gain below their limits (swing bound V_IF - V_tail), see blocks/lmv/README.md"}
+    tia {rows {tia_zcm} why "issue 3: common-mode input phase at 2440 MHz below +30 deg, see blocks/tia/README.md"}
 }
 tcltest::testConstraint strict [expr {[info exists ::env(DALIR_STRICT)] && $::env(DALIR_STRICT) eq "1"}]
 
@@ -36,7 +38,22 @@ foreach {b views mc} $CI_BLOCKS {
     set cons {}
     if {[dict exists $KNOWN_FAILING $b]} {
         set cons strict
-        lappend ::KNOWN "check-$b: [dict get $KNOWN_FAILING $b]"
+        set known_rows [dict get $KNOWN_FAILING $b rows]
+        lappend ::KNOWN "check-$b: rows $known_rows -- [dict get $KNOWN_FAILING $b why]"
+        test check-$b-other-rows "make check BLOCK=$b: every row except the known failing ($known_rows) passes" -body {
+            lassign [dalir_cmd check BLOCK=$b VIEW=[join $views ,] CORNERS=ci] code out
+            set bad {}
+            set npass 0
+            foreach line [split $out \n] {
+                if {[regexp {^PASS\s} $line]} { incr npass }
+                if {[regexp {^(FAIL|MISS|ERROR)\s+(\S+)} $line -> st row] && !($st eq "FAIL" && $row in $known_rows)} {
+                    lappend bad $line
+                }
+            }
+            if {$npass == 0} { error "check $b printed no PASS row:\n$out" }
+            if {[llength $bad]} { error "check $b: rows outside the known-failing list fail:\n[join $bad \n]" }
+            llength $bad
+        } -result 0
     }
     test check-$b "make check BLOCK=$b VIEW=[join $views ,] CORNERS=ci passes every spec row of $b" -constraints $cons -body {
         lassign [dalir_cmd check BLOCK=$b VIEW=[join $views ,] CORNERS=ci] code out

@@ -77,12 +77,12 @@ table; it recomputes every verdict, and a spec row with no measurement is a fail
 |---|---|---|---|
 | `tank` | tr, beh | yes | all rows pass at the 11 signoff corners; spiral DRC 0, LVS inductor match, geometry check + planted faults |
 | `cfilt` | tr, beh, pex | yes | all rows pass at the 11 signoff corners and a 30-sample MC; layout DRC 0, LVS match, post-layout rows pass at the ci corners |
-| `qlna` | tr, beh | yes | all rows pass at the ci corners and a 5-sample MC (L-section match fixture in the bench) |
-| `lmv` | tr, beh | bench yes, check known failing | LO amplitude 0.28-0.29 V (< 0.4 V) and conversion gain -18..-26 dB (< -5 dB) fail |
-| `tia` | tr, beh | bench yes, check known failing | transimpedance passes; input impedance rows fail |
-| `rx` (chain) | tr, beh, mixed | no (transistor transients take ~11 min per simulated us) | netlists and benches exist; the transistor chain fails gain, current and S11, and NF/IIP3/IRR/wake-up have no transistor figure yet |
+| `qlna` | tr, beh | yes | all rows pass at the ci corners and a 5-sample MC (shared L-section match fixture `blocks/qlna/qlna_fixture.spice`); mirror 1:24 since session 2 (gm 5.40 mS tt) |
+| `lmv` | tr, beh | bench yes, check: all rows but two | fosc, start-up, current pass; LO amplitude 0.23-0.26 V (< 0.4 V) and conversion gain -11.3..-13.2 dB (< -5 dB) fail: the stacked cell's swing is bounded by V_IF - V_tail (0.31 V at ss_hot), see `spec/hand_analysis.md` section 4 revision -- **blocked** (architecture) |
+| `tia` | tr, beh | bench yes, check: all rows but one | zin 362-477 ohm and zt pass (gm-boost amplifier); CM input phase -6..-9 deg at 2440 MHz (< +30 deg) fails -- **blocked** (needs >= 0.1 mA per TIA, over the chain budget) |
+| `rx` (chain) | tr, beh, mixed | no (transistor transients take hours) | tr: S11 -17.0..-23.0 dB pass, current 0.733/0.666 mA pass at tt/ss_hot, 0.810 mA fail at ff_cold; stack QLNA+LMV+TIA figures in `blocks/rx/README_stack.md`; chain gain/NF/IIP3/IRR/wake-up have no transistor figure yet |
 
-`make test` runs the benches of every block above in short form; the checks of `lmv` and `tia` are listed as
-"known failing" in the suite's summary and run with `DALIR_STRICT=1 make test`. `make check` on the whole
+`make test` runs the benches of every block above in short form; for `lmv` and `tia` every spec row except the
+named known-failing ones is checked in every run, and the full check (which fails) runs with `DALIR_STRICT=1 make test`. `make check` on the whole
 table fails, by design, until the chain rows are measured and pass. See the block READMEs for the measured
 figures and `spec/hand_analysis.md` for the milestone-1 analysis.
