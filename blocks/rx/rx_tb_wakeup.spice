@@ -2,7 +2,7 @@
 * BENCH: lo_settle_us (LO envelope within 1 dB of final), if_settle_us (2 MHz IF amplitude within 1 dB of steady state)
 * VIEWS: tr beh
 *
-* Fixture and settings as rx_tb_gain.spice (50 ohm, qlna_fixture.spice L-section; IREF 10 uA always on; LMV 011,
+* Fixture and settings as rx_tb_gain.spice (50 ohm, qlna_fixture.spice L-section with a 10 pF DC block; IREF 10 uA always on; LMV 011,
 *   VTUNE VDD/2; QLNA trim 011; filter trim per corner). Trapezoidal, max step = tstep.
 * Run 1 (EN high from t = 0): f_LO from 40 zero crossings (the tone must land on the 2 MHz IF).
 * Run 2: EN low, rising edge at t_en = 10 ns (1 ns ramp, PWL: no trnoise here), fixed kick 20 uA x 1 ns on the
@@ -43,7 +43,7 @@ Ikick loi_p loi_n pwl(0 0 2n 0 2.1n 20u 3n 20u 3.1n 0)
 V1 src1 0 dc 0 sin(0 0 2.4e9)
 V2 src src1 dc 0 sin(0 0 2.4e9)
 RSRC src port 50
-Xmatch port rfin match_fixture
+Xmatch port rfin match_fixture cblk=10p
 XDUT rfin outi_p outi_n outq_p outq_n iref en vtune b2 b1 b0 trim2 trim1 trim0 ft4 ft3 ft2 ft1 ft0 loi_p loi_n vdd 0 @DUT@
 VEN en 0 pwl(0 @VDD@ 1 @VDD@)
 .control

@@ -86,7 +86,7 @@ tstep (20 ps ci, 10 ps full). Tone amplitudes are port amplitudes of a matched s
   amplitude still moves by > 0.5 dB. The DC block is 10 pF in this bench (not 100 pF): RFIN is biased by the
   QLNA through ~10 kohm, and the block's charge time showed up as wake-up time (beh, 100 pF: IF still rising
   at 8 us: 0.12 mV at 1 us, 1.4 mV at 3 us, 8.2 mV at 8 us against ~30 mV final). A SAW filter is DC-open, so
-  the 10 pF case is the realistic one. State: to be decided by the lead.
+  the 10 pF case is the realistic one. The shared fixture takes `cblk=10p` here (session 2).
 - **nf**: transient-noise method of blocks/lmv/README.md (trnoise source EMF NA = sqrt(4kTR/(2NT)), exactly
   2^n points after settling, linearize, specwindow none, PSD = mag^2/(2 df), channel 1.5-2.5 MHz; gain from a
   separate tone run). nf_db is **not measured**: in .tran only trnoise/trrandom sources make noise, so the
@@ -98,7 +98,22 @@ tstep (20 ps ci, 10 ps full). Tone amplitudes are port amplitudes of a matched s
 
 ci/full forms switch on `strcmp isfull $mode full` (0 = full).
 
-## Measured (ngspice 45; only what was run; the blocks were changing during the session, times in UTC)
+## Measured, session 2 (after the shared L-section fixture, QLNA mirror 1:24, TIA boost, LMV/tank changes)
+`make bench BLOCK=rx BENCH=dc,s11 CORNERS=ci VIEW=tr`:
+| corner | vdd_v | idd_ma (op) | s11_max_db | vtail / vif / TIA out (V) |
+|---|---|---|---|---|
+| tt | 1.20 PASS | 0.733 PASS | -19.35 PASS | 0.452 / 0.675 / 1.018 |
+| ss_hot | 1.14 PASS | 0.666 PASS | -23.05 PASS | 0.378 / 0.613 / 0.975 |
+| ff_cold | 1.26 PASS | **0.810 FAIL** | -16.96 PASS | 0.522 / 0.736 / 1.068 |
+
+ff_cold current: the QLNA's drains sit at the LMV tail, 0.52 V at ff_cold against ~0.40 V at its own diode, and
+the short-channel (L = 0.13 um) output conductance gives ~0.285 mA per path instead of 0.24 mA; per block (op,
+ff_cold): TIA branches 2 x 0.391 mA (stack current included), bias 0.056, cfilt 0.048, LMV bias 0.023 mA.
+Fix candidates: a drain-voltage-matched QLNA mirror (or L = 0.18 um devices), TIA CMFB tail 20 -> 10 uA and a
+higher-value CMFB divider (~30 uA in all). Not done this session.
+Stack (QLNA + LMV + TIA) figures: README_stack.md.
+
+## Measured, session 1 (ngspice 45; only what was run; the blocks were changing during the session, times in UTC)
 Transistor view, `make bench ... CORNERS=ci`, ci form (03:10):
 | corner | vdd_v | idd_ma (op) | s11_max_db |
 |---|---|---|---|
@@ -153,9 +168,8 @@ Further rows of the make runs: see build/results.csv (block rx).
    with a clean 0.30 V CM drive). Suspect: the LO feedthrough (~2 mV differential at 2.4 GHz at the TIA
    outputs in the behavioural chain, passed by rx_ifc) reaching the filter's PMOS input pairs, which the
    behavioural filter ignores. For the cfilt designer / the agreement check.
-3. idd_ma 0.797 (tt) / 0.892 (ff_cold) > 0.75 mA: the stack current (2 x ~0.27 mA QLNA) + TIA loads/CMFB +
-   filter + 60 uA of bias copies.
-4. s11 -8.0..-8.5 dB with the block of 03:10 (was -34 dB at 02:41): QLNA input changed; the fixture is fixed.
+3. idd_ma (session 2) 0.733 (tt) PASS / 0.810 (ff_cold) FAIL, see above.
+4. s11: solved in session 2 by the shared L-section fixture (-17.0 .. -23.0 dB).
 5. nf_db not measured (device-noise injection missing in every block). The beh nf_floor_db run (ci form,
    2^17 points at 20 ps with trnoise) had not finished after 11.5 min wall and was stopped by me to free a
    simulation slot: nf_floor_db is unmeasured and the bench's beh branch is untested beyond the LO run.
