@@ -286,3 +286,21 @@ test stacknf-replicas {rx_tb_stacknf.spice replica sizes equal lmv.spice's pair 
     }
     set diff
 } -result {}
+
+# ---------------------------------------------------------------- NF processing of the stack bench: known answer
+# blocks/rx/nfval_stack_method.spice runs the stack bench's processing on an ideal multiplier (tone gain 1,
+# SSB NF 3.01 dB). trnoise does not repeat run to run, so the NF bound is wide (per-run sigma ~0.7 dB);
+# the tone gain is tight and catches a broken window or peak-power step.
+test stacknf-method {the stack NF processing reads gain 1 (+-5 %) and NF 3.0 dB (+-2.5 dB) on an ideal multiplier} -body {
+    set dir [dalir::build nfval]
+    file mkdir $dir
+    file copy -force [file join [dalir::pdk_dir] libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    set out [exec sh -c "cd '$dir' && PDK=ihp-sg13g2 ngspice -b '[dalir::path blocks rx nfval_stack_method.spice]' 2>&1"]
+    foreach k {nfval_gain1 nfval_gain14 nfval_nf_db} {
+        if {![regexp "MEAS $k (\\S+)" $out -> v($k)]} { error "no $k in the output:\n$out" }
+    }
+    set bad {}
+    foreach k {nfval_gain1 nfval_gain14} { if {abs($v($k) - 1.0) > 0.05} { lappend bad "$k $v($k)" } }
+    if {abs($v(nfval_nf_db) - 3.01) > 2.5} { lappend bad "nfval_nf_db $v(nfval_nf_db)" }
+    set bad
+} -result {}

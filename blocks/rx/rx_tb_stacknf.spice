@@ -25,10 +25,13 @@
 *   way. Noise: mean |FFT|^2 over 2.6..12.4 MHz (>= 1.6 MHz clear of the tones) of the output, scaled by the
 *   same mean of the source's own noise EMF (4kT*50 by construction: this removes the window's noise
 *   bandwidth); NF = PSD_out / (mean(G_1^2, G_14^2) * 4kT*50). One record instead of separate gain and noise
-*   runs halves the simulated time. Scatter: ~T*9.8 MHz bins (printed), +-4.3/sqrt(bins) dB one sigma.
+*   runs halves the simulated time. The processing is checked on an ideal multiplier with a known answer by
+*   blocks/rx/nfval_stack_method.spice (tests/flow.test): unbiased within 0.2 dB on the mean of 7 runs, but
+*   one record's scatter is large: ~0.7 dB one sigma at 2^20 points, so ~2 dB at this bench's 2^17.
 * Sizes of the replica devices: .param below, must equal lmv.spice's .param (a flow test holds them equal).
-* ci form: 2^15 points at 20 ps (0.66 us, ~6 bins: a smoke test, +-1.8 dB); full form: 2^17 points at
-*   20 ps (2.6 us, ~26 bins, +-0.9 dB). 20 ps: the notes' step study gives -0.64 % on the LO frequency.
+* ci form: 2^15 points at 20 ps (0.66 us: a smoke test, +-4 dB); full form: 2^17 points at 20 ps (2.6 us,
+*   +-2 dB one sigma). 20 ps: the notes' step study gives -0.64 % on the LO frequency (the tones follow the
+*   LO frequency measured in the same run, so the IF lands where it should).
 .title rx_tb_stacknf
 .include @ROOT@/blocks/qlna/qlna_fixture.spice
 @LIBS@
