@@ -10,7 +10,8 @@
 *   at the NMOS tail is commutated by the pairs at the LO; with the PMOS sources split, the PMOS pair
 *   hands the commutated current out as a differential IF current. I and Q need separate tanks: on one
 *   shared tank the I and Q PMOS pairs would both carry (i_I+i_Q)/2. The two tanks are locked in phase by
-*   series R-C links (R damps the anti-phase mode, C blocks IF cross-talk).
+*   one ~3 kohm rppd per side (damps the anti-phase mode; v2's 200 ohm + 0.5 pF link carried 30 % of the
+*   I path's RF current into the Q tank).
 * Headroom: gates are AC coupled (cap_cmim 20x20 um ~0.6 pF, 50 kohm rppd bias) so each pair needs only
 *   ~0.1-0.2 V Vds instead of a full Vgs (~0.45-0.5 V); DC bias from the tank common mode (tcm, two 50 kohm
 *   rppd) through two followers: PMOS gates at tcm - Vgs(NMOS follower 3u), NMOS gates at tcm + Vsg(PMOS
