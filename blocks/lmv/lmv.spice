@@ -81,6 +81,15 @@ XMFP_q  VSS tcm_q vbn_q vbn_q sg13_lv_pmos w={wfp} l=0.13u ng=1
 XRFP_q  src_q vbn_q VSS rppd w=0.5u l={lfp}
 XMSP_q  src_q en_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMPD_q  vbn_q en_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* ---- RF ground of the IF outputs (the PMOS sources): 36x36 um cap_cmim (~2 pF) per pin to VSS ----
+* The commutation needs the PMOS sources at AC ground at the RF/LO: the RF common-mode current must leave
+* the PMOS pair there. An ideal IF load (the lmv bench) does that; the TIA input is ~570 ohm per side at
+* 2.44 GHz, and in the stack the conversion fell to -31 dB (IF current / RF tail current, tt); with these caps
+* -23 dB (scratch stack run, session 2). At the IF each cap is ~40 kohm against the TIA's ~220 ohm: no loss.
+XCIFIP IFI_P VSS cap_cmim w=36u l=36u
+XCIFIN IFI_N VSS cap_cmim w=36u l=36u
+XCIFQP IFQ_P VSS cap_cmim w=36u l=36u
+XCIFQN IFQ_N VSS cap_cmim w=36u l=36u
 * ---- in-phase lock of the Q tank to the I tank: one rppd (~3 kohm) per side ----
 * (was 200 ohm + 0.5 pF: that link carried ~30 % of the I path's RF common-mode current into the Q tank,
 *  measured; 3 kohm takes ~6 %. Both tanks sit at the same DC level, so no blocking C is needed.)

@@ -54,6 +54,10 @@ while j <= 6
   let pr = pr + mr[kr + j]
   let j = j + 1
 end
+let band0 = (frequency ge 2.6e6) * (frequency le 12.4e6)
+let nbin = mean(mo*band0)*length(band0)/(mean(band0)*length(band0))
+let pa = max(pa - 13*nbin, 0)
+let pb = max(pb - 13*nbin, 0)
 let ga = 1m*sqrt(pa/pr)/63.2u
 let gb = 1m*sqrt(pb/pr)/63.2u
 let g2 = (ga*ga + gb*gb)/2

@@ -19,7 +19,7 @@
 *   (fundamental) and 2 MHz (IM3) by a DFT over an integer number of IF periods (meas integ of v*cos, v*sin);
 *   stack_iip3_dbm = -50 + (P_fund - P_im3)/2; stack_gain_db (ci form) = 20 log(V_out(5 MHz)/V_port),
 *   V_port = the tone's matched port amplitude = EMF/2.
-* Run 3 (full form only): one -80 dBm tone at f_LO + 2 MHz: stack_gain_db at 2 MHz; then the NF run
+* Run 3 (full form only): one -60 dBm tone at f_LO + 2 MHz: stack_gain_db at 2 MHz; then the NF run
 *   (see README_stack.md: the device-noise injection of the validated method is not implemented for the
 *   LMV switches, so stack_nf_db is reported as not measured).
 .title rx_tb_stack
@@ -125,9 +125,11 @@ else
   echo "MEAS stack_gain5_db $&gain5 dB"
   echo "MEAS stack_iip3_dbm $&iip3 dBm"
   if $mcmp = 0
-    * ---- run 3: one -80 dBm tone at f_LO + 2 MHz (port amplitude 31.6 uV, EMF 63.2 uV)
+    * ---- run 3: one -60 dBm tone at f_LO + 2 MHz (port amplitude 316 uV, EMF 632 uV). Not -80 dBm: the
+    * stack's output at -80 dBm (~2 uV) sat below the deterministic residue of the IF-band settling in the
+    * window (session 2: -80 dBm read 14 dB below the -60 dBm figure); -60 dBm is 30 dB under the IIP3.
     let fw = $fo_s + 2e6
-    alter @v1[sin] = [ 0 63.2u $&fw ]
+    alter @v1[sin] = [ 0 632u $&fw ]
     alter @v2[sin] = [ 0 0 $&fw ]
     tran $&tstep $&tstop2 0 $&tstep
     let vo = v(oi_p) - v(oi_n)
@@ -136,7 +138,7 @@ else
     meas tran jc2 integ c2 from=$tw0_s to=$tw1_s
     meas tran js2 integ s2 from=$tw0_s to=$tw1_s
     let aw = 2/$twn_s*sqrt(jc2*jc2 + js2*js2)
-    let gain2 = 20*log10(aw/31.6u)
+    let gain2 = 20*log10(aw/316u)
     echo "MEAS stack_gain_db $&gain2 dB"
   else
     echo "MEAS stack_gain_db $&gain5 dB"

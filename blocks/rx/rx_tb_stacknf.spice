@@ -19,10 +19,10 @@
 *     conservative (<= +1.8 dB on its own share).
 *   Not injected (stated): the tank's loss resistors (spiral model), the varactor/bank switches, the bias
 *   networks, the Q path (it does not reach the I output).
-* Measurement: (1) LO run (no noise): f_LO; (2) one record with every noise source on and two -80 dBm tones
+* Measurement: (1) LO run (no noise): f_LO; (2) one record with every noise source on and two -46 dBm tones
 *   at IF 1 MHz and 14 MHz, exactly 2^n points from t0, Hann-windowed fft. Gain G_1, G_14 = output / source
 *   EMF amplitude from the power of each IF peak (+-6 bins) against a 1 mV reference sine processed the same
-*   way. Noise: mean |FFT|^2 over 2.6..12.4 MHz (>= 1.6 MHz clear of the tones) of the output, scaled by the
+*   way, less the noise of the 13 summed bins. Noise: mean |FFT|^2 over 2.6..12.4 MHz (>= 1.6 MHz clear of the tones) of the output, scaled by the
 *   same mean of the source's own noise EMF (4kT*50 by construction: this removes the window's noise
 *   bandwidth); NF = PSD_out / (mean(G_1^2, G_14^2) * 4kT*50). One record instead of separate gain and noise
 *   runs halves the simulated time. The processing is checked on an ideal multiplier with a known answer by
@@ -173,13 +173,15 @@ set fo_s = "$&fosc"
 if lo_amp < 0.01
   echo "MEAS_FAIL stack_nf_db no LO oscillation in the stack (amplitude $&lo_amp V)"
 else
-  * ---- run 2: noise on and two -80 dBm tones (EMF 63.2 uV) at IF 1 MHz and 14 MHz, one record, Hann window
+  * ---- run 2: noise on and two -46 dBm tones (EMF 3.17 mV) at IF 1 MHz and 14 MHz, one record, Hann window
+  * (-80 dBm tones drowned in the noise of the 13 summed bins; -46 dBm is 18 dB under the stack IIP3 and the
+  * noise in the summed bins is subtracted)
   let t0 = 0.3u
   let tstop = t0 + (npts-1)*tstep
   let fa = $fo_s + 1e6
   let fb = $fo_s + 14e6
-  alter @v1[sin] = [ 0 63.2u $&fa ]
-  alter @v2[sin] = [ 0 63.2u $&fb ]
+  alter @v1[sin] = [ 0 3.17m $&fa ]
+  alter @v2[sin] = [ 0 3.17m $&fb ]
   let nt = 20p
   let nas = sqrt(kt4*50/(2*nt))
   let naq = sqrt(max(($fq_s - 1)*kt4*50, 0)/(2*nt))
@@ -218,8 +220,12 @@ else
     let pr = pr + mr[kr + j]
     let j = j + 1
   end
-  let ga = 1m*sqrt(pa/pr)/63.2u
-  let gb = 1m*sqrt(pb/pr)/63.2u
+  let band0 = (frequency ge 2.6e6) * (frequency le 12.4e6)
+  let nbin = mean(mo*band0)*length(band0)/(mean(band0)*length(band0))
+  let pa = max(pa - 13*nbin, 0)
+  let pb = max(pb - 13*nbin, 0)
+  let ga = 1m*sqrt(pa/pr)/3.17m
+  let gb = 1m*sqrt(pb/pr)/3.17m
   let ga_db = 20*log10(ga)
   let gb_db = 20*log10(gb)
   echo "MEAS stacknf_gain1_db $&ga_db dB"
