@@ -142,6 +142,15 @@ lmv_current (0.49-0.50 mA), agree_lmv_startup (gap 0.5 / 6.3 / 7.4 %), agree_lmv
   0.48 V ff_cold, 0.09-0.18 V more than ss_hot needs; a wider PMOS follower at tt gave -9.0 dB with the
   tail at 0.345 V), and the bank's series-switch junction C (bulk at VSS) as a remaining common-mode path.
 
+## IF-pin RF ground (lead, session 2)
+
+Each IF pin now has a 36x36 um cap_cmim (~2 pF) to VSS. The commutation needs the PMOS sources at AC ground
+at the LO (the RF common-mode current leaves the pair there); this bench's ideal IF sources give that for
+free, the TIA input (~570 ohm per side at 2.44 GHz) does not. In the QLNA+LMV+TIA stack (scratch run, tt) the
+conversion (IF current / RF tail current) was -31.2 dB without and -23.2 dB with the caps; this bench is
+unchanged by them (tt -11.38, ss_hot -13.24, ff_cold -11.29 dB re-measured). At the IF a cap is ~40 kohm
+against the TIA's ~220 ohm per side. Stack figures: blocks/rx/README_stack.md.
+
 ## Behavioural view (lmv_beh)
 
 LO frequency f = f_mid + df_code*(3 - code) - kvt*(VTUNE - 0.6); phase and envelope integrators

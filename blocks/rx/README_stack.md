@@ -24,12 +24,45 @@ Metrics (all info rows): `stack_idd_ma` (VDD current, IREFs excluded), `stack_lo
   running); IM3 at 2*f1-f2 = f_LO+2 MHz. DFT over an integer number of IF periods.
 - ci form: stack_gain_db is the 5 MHz fundamental of the two-tone run (-50 dBm); full form: a separate
   -80 dBm tone at f_LO+2 MHz.
-- stack_nf_db: NOT measured. The validated transient-noise method (blocks/lmv/README.md: 4.29 dB read
+- stack_nf_db: measured by `rx_tb_stacknf.spice` since session 2 (see below); here: The validated transient-noise method (blocks/lmv/README.md: 4.29 dB read
   against 3.92 dB theory on an ideal commutator) needs a trnoise/B-source noise current on every noisy
   device, with a time-varying conductance for the LMV switches (replica-pair method of
   /work/shared/notes). That injection is not written; the bench prints MEAS_FAIL for it.
 
-## Measured (tt, ci form, run by hand from a scratch copy; ngspice 45)
+## Session 2 (2026-12-16)
+
+Changes that reach the stack: QLNA mirror 1:24, TIA gm-boost (Zin 445 ohm), LMV v3 (lock link, pair sizes,
+differential tank varactor), and 2 pF RF ground at each LMV IF pin. Stack NF: `rx_tb_stacknf.spice`.
+
+Diagnosis (scratch copy of the stack deck, tt, 20 ps, one -60 dBm tone at f_LO + 2 MHz, sense sources at the
+QLNA drain and the I TIA inputs, DFT over 1 us):
+
+| quantity | before the IF caps | with 2 pF per IF pin |
+|---|---|---|
+| QLNA drain RF current / port voltage | 3.91 mS | 3.64 mS |
+| LMV conversion, I_IF(P-N) / I_RF | **-31.2 dB** | -23.2 dB |
+| TIA, V_out,diff / I_IF(P-N) | 5.94 kohm (= 11.9 kohm per unit differential current) | 5.30 kohm |
+| output / source EMF | -9.9 dB (IF 2.02 MHz) | -3.5 dB (IF 1.35 MHz) |
+
+The LMV bench reads -11.4 dB because it holds the IF pins with ideal sources, i.e. at RF ground. In the stack
+the TIA input is ~570 ohm per side at 2.44 GHz, so the RF common-mode current cannot leave the PMOS pair and
+the commutation collapses; caps to VSS at the IF pins restore part of it. Consequence for the spec: in this
+topology the PMOS sources want a LOW impedance at the LO, so an inductive TIA input (tia_zcm >= 30 deg, written
+from the paper's wording at milestone 1) would resonate the node to a HIGH impedance and work against the
+conversion; the row is frozen and stays failing, but this finding is for the team's next spec revision.
+The remaining gap to the block figures (-23 vs -11 dB) is the LO amplitude: 0.195 V in the stack (tail 0.44 V,
+IF 0.68 V: V_IF - V_tail = 0.24 V) against 0.256 V in the lmv bench.
+
+Measurement pitfalls found: (1) -80 dBm tones: in the stack bench the 2 MHz output (~2 uV) sat below the
+deterministic residue of the IF-band settling in the DFT window (read -18.7 dB against the port while -50 dBm
+tones read -4.6 dB at 5 MHz); (2) in the NF bench, -80 dBm tones drowned in the noise of the summed bins
+(read 26 dB at 1 MHz). Both benches now use larger tones (-60 dBm gain, -46 dBm NF tones with the bins' noise
+subtracted). Before the IF caps (full form, tt): stack_idd 0.561 mA, LO 0.195 V / 2401.1 MHz (10 ps),
+vtail/vif/vout 0.439/0.680/1.021 V, gain at 5 MHz (-50 dBm two-tone, vs port) -4.6 dB, IIP3 -27.9 dBm.
+
+STACK_S2
+
+## Measured (session 1: tt, ci form, run by hand from a scratch copy; ngspice 45)
 
 | metric | value |
 |---|---|
