@@ -7,80 +7,71 @@ The paper's silicon figures (ISSCC 2015 13.6: 0.8 V, 130 nm IBM CMOS) are for co
 | row | metric | limit | brief | view | worst | corners | verdict | paper (silicon) |
 |---|---|---|---|---|---|---|---|---|
 | rx_supply | vdd_v | 1.14..1.26 V | 1.2 V | tr | 1.14 | tt, ss_hot, ff_cold | PASS | 0.8 V |
-| rx_supply | vdd_v | 1.14..1.26 V | 1.2 V | beh | 1.14 | tt, ss_hot, ff_cold | PASS | 0.8 V |
-| rx_current | idd_ma | <= 0.75 mA | <= 0.75 mA | tr | 0.892139 | tt, ss_hot, ff_cold | FAIL | 0.75 mA at 0.8 V (0.6 mW) |
-| rx_gain | gain_db | >= 50 dB | >= 50 dB | tr | 17.3408 | tt, ss_hot | FAIL | 55.5-56.1 dB |
-| rx_nf | nf_db | <= 20 dB | <= 20 dB | tr | nan | tt, ss_hot, ff_cold | FAIL | 15.1-15.8 dB |
+| rx_current | idd_ma | <= 0.75 mA | <= 0.75 mA | tr | 0.809968 | tt, ss_hot, ff_cold | FAIL | 0.75 mA at 0.8 V (0.6 mW) |
+| rx_gain | gain_db | >= 50 dB | >= 50 dB | - | not measured | - | MISSING | 55.5-56.1 dB |
+| rx_nf | nf_db | <= 20 dB | <= 20 dB | - | not measured | - | MISSING | 15.1-15.8 dB |
 | rx_iip3 | iip3_dbm | >= -31 dBm | >= -31 dBm | - | not measured | - | MISSING | -15.8 to -16.8 dBm |
 | rx_irr_2400 | irr_2400_db:min | >= 21 dB | >= 21 dB (MC 30) | - | not measured | - | MISSING | 30.5 dB (ch. 0) |
 | rx_irr_2483 | irr_2483_db:min | >= 21 dB | >= 21 dB (MC 30) | - | not measured | - | MISSING | 30.5-37.3 dB |
 | rx_wake_lo | lo_settle_us | <= 20 us | <= 20 us | - | not measured | - | MISSING |  |
 | rx_wake_if | if_settle_us | <= 20 us | <= 20 us | - | not measured | - | MISSING |  |
-| rx_s11 | s11_max_db | <= -10 dB | - | tr | -7.98245 | tt, ss_hot, ff_cold | FAIL | < -15 dB |
-| cfilt_fc | fc_mhz | 1.8..2.2 MHz | 2 MHz | tr | 1.97746 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, ss_hot, ff_cold, tt | PASS |  |
-| cfilt_fc | fc_mhz | 1.8..2.2 MHz | 2 MHz | beh | 1.99988 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, tt, ss_hot, ff_cold | PASS |  |
-| cfilt_fc | fc_mhz | 1.8..2.2 MHz | 2 MHz | pex | 1.87061 | tt, ss_hot, ff_cold | PASS |  |
-| cfilt_bw | bw_mhz | 0.8..1.3 MHz | 1 MHz | tr | 0.89859 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, ss_hot, ff_cold, tt | PASS |  |
-| cfilt_bw | bw_mhz | 0.8..1.3 MHz | 1 MHz | beh | 0.92256 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, tt, ss_hot, ff_cold | PASS |  |
-| cfilt_bw | bw_mhz | 0.8..1.3 MHz | 1 MHz | pex | 0.88482 | tt, ss_hot, ff_cold | PASS |  |
-| cfilt_irr | irr_db | >= 25 dB | - | tr | 29.6859 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, ss_hot, ff_cold, tt | PASS |  |
-| cfilt_irr | irr_db | >= 25 dB | - | beh | 30.1075 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, tt, ss_hot, ff_cold | PASS |  |
-| cfilt_irr | irr_db | >= 25 dB | - | pex | 29.962 | tt, ss_hot, ff_cold | PASS |  |
-| cfilt_gain | gain_db | >= 22 dB | - | tr | 30.002 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, ss_hot, ff_cold, tt | PASS |  |
-| cfilt_gain | gain_db | >= 22 dB | - | beh | 30.4917 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, tt, ss_hot, ff_cold | PASS |  |
-| cfilt_gain | gain_db | >= 22 dB | - | pex | 29.9747 | tt, ss_hot, ff_cold | PASS |  |
-| cfilt_rej3 | rej_3mhz_db | >= 15 dB | - | tr | 24.6325 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, ss_hot, ff_cold, tt | PASS |  |
-| cfilt_rej3 | rej_3mhz_db | >= 15 dB | - | beh | 25.3159 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, tt, ss_hot, ff_cold | PASS |  |
-| cfilt_rej3 | rej_3mhz_db | >= 15 dB | - | pex | 25.0746 | tt, ss_hot, ff_cold | PASS |  |
-| cfilt_rej6 | rej_6mhz_db | >= 25 dB | - | tr | 36.332 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, ss_hot, ff_cold, tt | PASS |  |
-| cfilt_rej6 | rej_6mhz_db | >= 25 dB | - | beh | 36.998 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, tt, ss_hot, ff_cold | PASS |  |
-| cfilt_rej6 | rej_6mhz_db | >= 25 dB | - | pex | 36.8216 | tt, ss_hot, ff_cold | PASS |  |
-| cfilt_current | idd_ma | <= 0.2 mA | - | tr | 0.0993776 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, ss_hot, ff_cold, tt | PASS |  |
-| cfilt_current | idd_ma | <= 0.2 mA | - | pex | 0.101551 | tt, ss_hot, ff_cold | PASS |  |
-| cfilt_stable | cm_decay | <= 0.1 ratio | - | tr | 2.77525E-07 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, ss_hot, ff_cold, tt | PASS |  |
-| cfilt_stable | cm_decay | <= 0.1 ratio | - | beh | 7.72748E-16 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, tt, ss_hot, ff_cold | PASS |  |
-| cfilt_stable | cm_decay | <= 0.1 ratio | - | pex | 0.00221168 | tt, ss_hot, ff_cold | PASS |  |
+| rx_s11 | s11_max_db | <= -10 dB | - | tr | -16.9645 | tt, ss_hot, ff_cold | PASS | < -15 dB |
+| cfilt_fc | fc_mhz | 1.8..2.2 MHz | 2 MHz | tr | 1.97746 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
+| cfilt_fc | fc_mhz | 1.8..2.2 MHz | 2 MHz | beh | 1.99988 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
+| cfilt_bw | bw_mhz | 0.8..1.3 MHz | 1 MHz | tr | 0.89859 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
+| cfilt_bw | bw_mhz | 0.8..1.3 MHz | 1 MHz | beh | 0.92256 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
+| cfilt_irr | irr_db | >= 25 dB | - | tr | 29.6859 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
+| cfilt_irr | irr_db | >= 25 dB | - | beh | 30.1075 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
+| cfilt_gain | gain_db | >= 22 dB | - | tr | 30.002 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
+| cfilt_gain | gain_db | >= 22 dB | - | beh | 30.4917 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
+| cfilt_rej3 | rej_3mhz_db | >= 15 dB | - | tr | 24.6325 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
+| cfilt_rej3 | rej_3mhz_db | >= 15 dB | - | beh | 25.3159 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
+| cfilt_rej6 | rej_6mhz_db | >= 25 dB | - | tr | 36.332 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
+| cfilt_rej6 | rej_6mhz_db | >= 25 dB | - | beh | 36.998 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
+| cfilt_current | idd_ma | <= 0.2 mA | - | tr | 0.0993776 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
+| cfilt_stable | cm_decay | <= 0.1 ratio | - | tr | 2.77525E-07 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
+| cfilt_stable | cm_decay | <= 0.1 ratio | - | beh | 7.72748E-16 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
 | cfilt_irr_mc | irr_db:min | >= 25 dB | - | tr | 27.4698 | mc | PASS |  |
-| qlna_amp_err | amp_err_db | <= 0.6 dB | - | tr | 0.374481 | tt, ss_hot, ff_cold | PASS |  |
-| qlna_amp_err | amp_err_db | <= 0.6 dB | - | beh | 0.369537 | tt, ss_hot, ff_cold | PASS |  |
-| qlna_phase_err | phase_err_deg | <= 3 deg | - | tr | 1.30837 | tt, ss_hot, ff_cold | PASS |  |
-| qlna_phase_err | phase_err_deg | <= 3 deg | - | beh | 0.924089 | tt, ss_hot, ff_cold | PASS |  |
-| qlna_amp_err_mc | amp_err_db:max | <= 0.6 dB | - | tr | 0.439023 | mc | PASS |  |
-| qlna_gm | gm_ms | >= 5 mS | - | tr | 6.29125 | tt, ss_hot, ff_cold | PASS |  |
-| qlna_gm | gm_ms | >= 5 mS | - | beh | 6.44212 | tt, ss_hot, ff_cold | PASS |  |
-| qlna_s11 | s11_max_db | <= -10 dB | - | tr | -18.8576 | tt, ss_hot, ff_cold | PASS |  |
+| qlna_amp_err | amp_err_db | <= 0.6 dB | - | tr | 0.381645 | ss_hot, ff_cold, tt | PASS |  |
+| qlna_amp_err | amp_err_db | <= 0.6 dB | - | beh | 0.368766 | tt, ss_hot, ff_cold | PASS |  |
+| qlna_phase_err | phase_err_deg | <= 3 deg | - | tr | 1.08731 | ss_hot, ff_cold, tt | PASS |  |
+| qlna_phase_err | phase_err_deg | <= 3 deg | - | beh | 0.919035 | tt, ss_hot, ff_cold | PASS |  |
+| qlna_amp_err_mc | amp_err_db:max | <= 0.6 dB | - | tr | 0.425035 | mc | PASS |  |
+| qlna_gm | gm_ms | >= 5 mS | - | tr | 5.39604 | ss_hot, ff_cold, tt | PASS |  |
+| qlna_gm | gm_ms | >= 5 mS | - | beh | 5.39508 | tt, ss_hot, ff_cold | PASS |  |
+| qlna_s11 | s11_max_db | <= -10 dB | - | tr | -18.791 | ss_hot, ff_cold, tt | PASS |  |
 | qlna_s11 | s11_max_db | <= -10 dB | - | beh | -17.4778 | tt, ss_hot, ff_cold | PASS |  |
-| qlna_nf | nf_db | <= 13 dB | - | tr | 11.2718 | tt, ss_hot, ff_cold | PASS |  |
-| qlna_iip3 | iip3_dbm | >= -20 dBm | - | tr | -3.59306 | tt, ss_hot, ff_cold | PASS |  |
-| qlna_iip3 | iip3_dbm | >= -20 dBm | - | beh | -2.15622 | tt, ss_hot, ff_cold | PASS |  |
-| lmv_fosc | fosc_mhz | 2300..2600 MHz | - | tr | 2386.29 | tt, ss_hot, ff_cold | PASS |  |
-| lmv_fosc | fosc_mhz | 2300..2600 MHz | - | beh | 2389.58 | tt, ss_hot, ff_cold | PASS |  |
-| lmv_amp | lo_amp_v | >= 0.4 V | - | tr | 0.279512 | tt, ss_hot, ff_cold | FAIL |  |
-| lmv_amp | lo_amp_v | >= 0.4 V | - | beh | 0.293 | tt, ss_hot, ff_cold | FAIL |  |
-| lmv_startup | startup_us | <= 10 us | - | tr | 0.235071 | tt, ss_hot, ff_cold | PASS |  |
-| lmv_startup | startup_us | <= 10 us | - | beh | 0.23743 | tt, ss_hot, ff_cold | PASS |  |
-| lmv_cg | conv_gain_db | >= -5 dB | - | tr | -25.9935 | tt, ss_hot, ff_cold | FAIL |  |
-| lmv_cg | conv_gain_db | >= -5 dB | - | beh | -26.0107 | tt, ss_hot, ff_cold | FAIL |  |
-| lmv_current | idd_ma | <= 0.6 mA | - | tr | 0.503616 | tt, ss_hot, ff_cold | PASS |  |
-| tank_fmin | fmin_mhz | <= 2400 MHz | covers 2400-2483.5 MHz | tr | 2325.68 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
-| tank_fmin | fmin_mhz | <= 2400 MHz | covers 2400-2483.5 MHz | beh | 2358.31 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
-| tank_fmax | fmax_mhz | >= 2483.5 MHz | covers 2400-2483.5 MHz | tr | 2576.5 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
-| tank_fmax | fmax_mhz | >= 2483.5 MHz | covers 2400-2483.5 MHz | beh | 2540.58 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
-| tank_overlap | overlap_min_mhz | >= 0 MHz | - | tr | 68.26 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
-| tank_overlap | overlap_min_mhz | >= 0 MHz | - | beh | 77.1 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
-| tank_q | q_tank | >= 6 - | - | tr | 10.9331 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
-| tank_q | q_tank | >= 6 - | - | beh | 9.25346 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
-| tia_zin | zin_diff_ohm | <= 1000 ohm | - | tr | 1908.91 | tt, ss_hot, ff_cold | FAIL |  |
-| tia_zin | zin_diff_ohm | <= 1000 ohm | - | beh | 1950.08 | tt, ss_hot, ff_cold | FAIL |  |
-| tia_zcm | zcm_phase_deg | >= 30 deg | - | tr | -2.83283 | tt, ss_hot, ff_cold | FAIL |  |
-| tia_zcm | zcm_phase_deg | >= 30 deg | - | beh | -1.68034 | tt, ss_hot, ff_cold | FAIL |  |
-| tia_gain | zt_kohm | >= 10 kohm | - | tr | 10.4773 | tt, ss_hot, ff_cold | PASS |  |
+| qlna_nf | nf_db | <= 13 dB | - | tr | 11.6941 | ss_hot, ff_cold, tt | PASS |  |
+| qlna_iip3 | iip3_dbm | >= -20 dBm | - | tr | -3.79112 | tt, ss_hot, ff_cold | PASS |  |
+| qlna_iip3 | iip3_dbm | >= -20 dBm | - | beh | -2.10041 | tt, ss_hot, ff_cold | PASS |  |
+| lmv_fosc | fosc_mhz | 2300..2600 MHz | - | tr | 2368.93 | tt, ss_hot, ff_cold | PASS |  |
+| lmv_fosc | fosc_mhz | 2300..2600 MHz | - | beh | 2371.08 | tt, ss_hot, ff_cold | PASS |  |
+| lmv_amp | lo_amp_v | >= 0.4 V | - | tr | 0.227412 | tt, ss_hot, ff_cold | FAIL |  |
+| lmv_amp | lo_amp_v | >= 0.4 V | - | beh | 0.256 | tt, ss_hot, ff_cold | FAIL |  |
+| lmv_startup | startup_us | <= 10 us | - | tr | 0.277836 | tt, ss_hot, ff_cold | PASS |  |
+| lmv_startup | startup_us | <= 10 us | - | beh | 0.26045 | tt, ss_hot, ff_cold | PASS |  |
+| lmv_cg | conv_gain_db | >= -5 dB | - | tr | -13.2352 | tt, ss_hot, ff_cold | FAIL |  |
+| lmv_cg | conv_gain_db | >= -5 dB | - | beh | -13.4214 | tt, ss_hot, ff_cold | FAIL |  |
+| lmv_current | idd_ma | <= 0.6 mA | - | tr | 0.502657 | tt, ss_hot, ff_cold | PASS |  |
+| tank_fmin | fmin_mhz | <= 2400 MHz | covers 2400-2483.5 MHz | tr | 2325.69 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, tt, ss_hot, ff_cold | PASS |  |
+| tank_fmin | fmin_mhz | <= 2400 MHz | covers 2400-2483.5 MHz | beh | 2358.31 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, tt, ss_hot, ff_cold | PASS |  |
+| tank_fmax | fmax_mhz | >= 2483.5 MHz | covers 2400-2483.5 MHz | tr | 2564.2 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, tt, ss_hot, ff_cold | PASS |  |
+| tank_fmax | fmax_mhz | >= 2483.5 MHz | covers 2400-2483.5 MHz | beh | 2540.58 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, tt, ss_hot, ff_cold | PASS |  |
+| tank_overlap | overlap_min_mhz | >= 0 MHz | - | tr | 68.93 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, tt, ss_hot, ff_cold | PASS |  |
+| tank_overlap | overlap_min_mhz | >= 0 MHz | - | beh | 77.1 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, tt, ss_hot, ff_cold | PASS |  |
+| tank_q | q_tank | >= 6 - | - | tr | 10.8251 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, tt, ss_hot, ff_cold | PASS |  |
+| tank_q | q_tank | >= 6 - | - | beh | 9.22071 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, tt, ss_hot, ff_cold | PASS |  |
+| tia_zin | zin_diff_ohm | <= 1000 ohm | - | tr | 477.036 | tt, ss_hot, ff_cold | PASS |  |
+| tia_zin | zin_diff_ohm | <= 1000 ohm | - | beh | 485.203 | tt, ss_hot, ff_cold | PASS |  |
+| tia_zcm | zcm_phase_deg | >= 30 deg | - | tr | -9.15381 | tt, ss_hot, ff_cold | FAIL |  |
+| tia_zcm | zcm_phase_deg | >= 30 deg | - | beh | -7.97408 | tt, ss_hot, ff_cold | FAIL |  |
+| tia_gain | zt_kohm | >= 10 kohm | - | tr | 10.4772 | tt, ss_hot, ff_cold | PASS |  |
 | tia_gain | zt_kohm | >= 10 kohm | - | beh | 10.5769 | tt, ss_hot, ff_cold | PASS |  |
-| agree_qlna_amp | gap_amp_err_db | <= 0.2 dB | - | beh | 0.1376 | tt, ss_hot, ff_cold | PASS |  |
-| agree_qlna_phase | gap_phase_err_deg | <= 1 deg | - | beh | 0.3889 | tt, ss_hot, ff_cold | PASS |  |
-| agree_tia_zt | relgap_zt_kohm | <= 10 % | - | beh | 0.9506 | tt, ss_hot, ff_cold | PASS |  |
-| agree_cfilt_fc | relgap_fc_mhz | <= 3 % | - | beh | 1.134 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, tt, ss_hot, ff_cold | PASS |  |
-| agree_cfilt_bw | relgap_bw_mhz | <= 5 % | - | beh | 2.856 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, tt, ss_hot, ff_cold | PASS |  |
-| agree_cfilt_irr | gap_irr_db | <= 2 dB | - | beh | 0.4216 | ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv, tt, ss_hot, ff_cold | PASS |  |
-| agree_lmv_startup | relgap_startup_us | <= 20 % | - | beh | 1.004 | tt, ss_hot, ff_cold | PASS |  |
-| agree_lmv_fosc | relgap_fosc_mhz | <= 1 % | - | beh | 0.1379 | tt, ss_hot, ff_cold | PASS |  |
+| agree_qlna_amp | gap_amp_err_db | <= 0.2 dB | - | beh | 0.11 | ss_hot, ff_cold, tt | PASS |  |
+| agree_qlna_phase | gap_phase_err_deg | <= 1 deg | - | beh | 0.3594 | ss_hot, ff_cold, tt | PASS |  |
+| agree_tia_zt | relgap_zt_kohm | <= 10 % | - | beh | 0.9516 | tt, ss_hot, ff_cold | PASS |  |
+| agree_cfilt_fc | relgap_fc_mhz | <= 3 % | - | beh | 1.134 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
+| agree_cfilt_bw | relgap_bw_mhz | <= 5 % | - | beh | 2.856 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
+| agree_cfilt_irr | gap_irr_db | <= 2 dB | - | beh | 0.4216 | tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, sf_cold, fs_hot, fs_cold, tt_hot_lv, tt_cold_hv | PASS |  |
+| agree_lmv_startup | relgap_startup_us | <= 20 % | - | beh | 7.396 | tt, ss_hot, ff_cold | PASS |  |
+| agree_lmv_fosc | relgap_fosc_mhz | <= 1 % | - | beh | 0.09076 | tt, ss_hot, ff_cold | PASS |  |
