@@ -18,6 +18,10 @@ The limits were not touched (milestone 1 froze them).
   differential (floating n-well node), bank pull-downs via 50 kohm rppd (less tank CM capacitance), NMOS 20u,
   PMOS 56u. Bench bug fixed: the conversion DFT window now sits where fosc is measured and uses the IF measured
   there. Conversion gain -18.2 -> -11.4 dB (tt). beh refit.
+- lmv (lead): 2 pF cap_cmim from each IF pin to VSS. In the stack the TIA input (~570 ohm per side at the LO)
+  kept the PMOS sources off RF ground and the conversion collapsed to -31 dB (lmv bench -11 dB with ideal IF
+  sources); with the caps -23 dB and the LO 0.195 -> 0.222 V. Finding for the next spec revision: this topology
+  wants the IF node LOW at the LO, so the inductive tia_zcm row (from the paper's wording) works against it.
 - tank: rows re-run at all 11 signoff corners after the varactor/bank change: 88 pass, 0 fail.
 - Stack NF bench `blocks/rx/rx_tb_stacknf.spice` (transient noise with injected sources: source, QLNA excess from
   an in-deck .noise, TIA input-referred noise from an in-deck .noise, LMV switch channel noise from replica pairs);
