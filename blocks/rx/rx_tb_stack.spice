@@ -105,6 +105,9 @@ else
   set tw0_s = "$&tw0"
   set tw1_s = "$&tw1"
   set twn_s = "$&twin"
+  * run 3 starts from the run-2 plot, where vectors of the run-1 plot (tstop2) are not visible: keep strings
+  set tstop2_s = "$&tstop2"
+  set tstep_s = "$&tstep"
   alter @v1[sin] = [ 0 2m $&f1 ]
   alter @v2[sin] = [ 0 2m $&f2 ]
   save v(oi_p) v(oi_n)
@@ -131,7 +134,7 @@ else
     let fw = $fo_s + 2e6
     alter @v1[sin] = [ 0 632u $&fw ]
     alter @v2[sin] = [ 0 0 $&fw ]
-    tran $&tstep $&tstop2 0 $&tstep
+    tran $tstep_s $tstop2_s 0 $tstep_s
     let vo = v(oi_p) - v(oi_n)
     let c2 = vo*cos(2*pi*2e6*time)
     let s2 = vo*sin(2*pi*2e6*time)
