@@ -146,7 +146,7 @@ else
   else
     echo "MEAS stack_gain_db $&gain5 dB"
   end
-  echo "MEAS_FAIL stack_nf_db transient device-noise injection for the LMV switches not implemented (README_stack.md)"
+  echo "MEAS_FAIL stack_nf_db not measured by this bench: see rx_tb_stacknf.spice (transient noise with injected device noise)"
 end
 .endc
 .end

@@ -68,7 +68,7 @@ vtail/vif/vout 0.439/0.680/1.021 V, gain at 5 MHz (-50 dBm two-tone, vs port) -4
 | LO | 0.222 V diff, 2400.96 MHz (10 ps) / 2388.19 MHz (20 ps) | tail 0.433 V, IF 0.680 V, TIA out 1.023 V |
 | conversion gain, IF sweep (vs port, -60 dBm per tone, 10 tones, 20 ps, scratch copy of the bench) | 0.5 MHz 0.1, 1 MHz 11.0, 1.5 MHz 12.6, **2 MHz 12.3**, 2.5 MHz 10.7, 3 MHz 8.8, 4 MHz 7.7, 5 MHz 7.7, 7 MHz 5.2, 10 MHz 3.8 dB | DFT over 2 us, integer periods |
 | stack_gain5_db (two -50 dBm tones, 5 MHz) | +11.1 dB | bench, full form |
-| stack_gain_db (one -60 dBm tone, 2 MHz) | -13.5 dB -- **invalid**: run 3 never ran (ngspice `&tstop2: no such variable`: a run-1 vector is not visible from the run-2 plot) and the DFT read the IM3 of run 2; bench fixed (strings), re-run: STACK_RERUN | bench, full form |
+| stack_gain_db (one -60 dBm tone, 2 MHz) | -13.5 dB -- **invalid**: run 3 never ran (ngspice `&tstop2: no such variable`: a run-1 vector is not visible from the run-2 plot) and the DFT read the IM3 of run 2; bench fixed (strings), re-run: **+10.8 dB** at 2 MHz (tt, full form, 10 ps; the 10-tone sweep at 20 ps gave 12.3 dB) | bench, full form |
 | stack_iip3_dbm | -32.7 dBm (tones at +5/+8 MHz, IM3 at 2 MHz) | bench, full form |
 | NF-bench tone gains (vs source EMF; +6 dB for vs port) | 6.3 dB at 1 MHz, 3.9 dB at 14 MHz | -46 dBm tones, noise subtracted |
 | stack_nf_db (SSB, 2.6-12.4 MHz) | **27.7 dB** (+-2 dB one sigma; the gain is not flat over the band -- the sweep puts the band's mean ~3.7 dB below the two tones' mean, so the NF at the band is nearer 31 dB) | transient noise, rx_tb_stacknf |
