@@ -1,7 +1,7 @@
 # Issue 3 (RF core) -- session 2 report (2026-12-16)
 
 Everything below was run in this session; figures are copied from ngspice output / build/results.csv.
-Clean clone of the final commit `git clone /work/main /tmp/clean && cd /tmp/clean && JOBS=6 make test`: **68 passed, 0 failed**
+Clean clone (before the last three commits, which touch only rx_tb_stack.spice -- not in make test -- and docs; flow tests re-run after them: 41 passed, 0 failed) `git clone /work/main /tmp/clean && cd /tmp/clean && JOBS=6 make test`: **68 passed, 0 failed**
 (6 min 26 s; check-lmv / check-tia full checks listed as known failing, every other row of both blocks checked).
 
 **State: blocked on three rows (lmv_amp, lmv_cg, tia_zcm); every other issue-3 row passes at tt, ss_hot, ff_cold.**
