@@ -101,3 +101,12 @@ conversion loss: the LMV conversion (and so the LO amplitude bound) is the lever
 ## Chain (not in an open issue), tr
 S11 -19.35 / -23.05 / -16.96 dB PASS; current 0.733 / 0.666 / 0.810 mA (ff_cold FAIL: QLNA drain at 0.52 V, L = 0.13 um
 output conductance -> 0.285 mA per path).
+
+## Review of the change (left for later, on purpose)
+- rx_tb_stack.spice and rx_tb_stacknf.spice each write out the same stack instances (QLNA, LMV, 2 TIA, bias
+  sources); a shared `rx_stack_fixture.spice` include would serve both. nfval_stack_method.spice repeats the NF
+  bench's FFT processing on purpose (known-answer check of identical code); an ngspice `source`d script could
+  make it literally one piece.
+- The bench runner does not turn ngspice control-script errors (e.g. `no such variable`) into run errors: the
+  stack bench's run 3 failed silently this session and reported a wrong number. Fix in flow/bench.tcl: flag
+  `Error:` lines other than the known batch-mode notice.
